@@ -1,0 +1,133 @@
+* giant_balance loop stability, floating 4 kOhm load, 10 pF on X
+.include ../cells/giant_balance_core.spice
+.include harness.inc
+.param vdd=1.8
+
+* input held at a DC level
+vy y_source 0 dc {vdd/2}
+vy_offset y_source y_level dc 0
+ry y_level y 1k
+
+* Both loops are opened with a series voltage probe and a shunt current probe
+* (two ac runs each), so the loading on either side of the break is kept.
+xdut vdd vss vmid_bus ibias y x x_sense zp zn cm_drive cm_gate trim0 trim1 trim2 trim3 trim4 trim5
++ giant_balance_core
+vx_probe x x_sense dc 0 ac 0
+ix_probe 0 x dc 0 ac 0
+vcm_probe cm_drive cm_gate dc 0 ac 0
+icm_probe 0 cm_drive dc 0 ac 0
+cx x vss 10p
+
+* floating load, pad and trace capacitance on each output
+rload zp zn 4k
+cpad_p zp vss 1f
+cpad_n zn vss 1f
+
+.control
+save v(x) v(cm_drive) i(vx_probe) i(vcm_probe)
+
+* X loop at Y = VMID (ac1, ac2)
+alter vx_probe ac=1
+ac dec 20 1k 1g
+let v_probe = v(x)
+let i_probe = i(vx_probe)
+alter vx_probe ac=0
+alter ix_probe ac=1
+ac dec 20 1k 1g
+let gain = -1 / (1 - 1 / (2 * (ac1.i_probe * v(x) - ac1.v_probe * i(vx_probe)) + ac1.v_probe + i(vx_probe)))
+let gain_db = db(gain)
+let gain_mag = mag(gain)
+let gain_phase = 180 / pi * cph(gain)
+meas ac ugf_mid when gain_db=0 fall=1
+meas ac phase_mid find gain_phase at=ugf_mid
+meas ac x_gain_50k find gain_mag at=50k
+let x_pm_deg = 180 + phase_mid
+let x_ugf_mid_mhz = ugf_mid / 1e6
+print x_pm_deg x_ugf_mid_mhz x_gain_50k
+alter ix_probe ac=0
+
+* X loop at Y = VMID - 0.4 V (ac3, ac4)
+alter vy_offset dc=-0.4
+alter vx_probe ac=1
+ac dec 20 1k 1g
+let v_probe = v(x)
+let i_probe = i(vx_probe)
+alter vx_probe ac=0
+alter ix_probe ac=1
+ac dec 20 1k 1g
+let gain = -1 / (1 - 1 / (2 * (ac3.i_probe * v(x) - ac3.v_probe * i(vx_probe)) + ac3.v_probe + i(vx_probe)))
+let gain_db = db(gain)
+let gain_phase = 180 / pi * cph(gain)
+meas ac ugf_low when gain_db=0 fall=1
+meas ac phase_low find gain_phase at=ugf_low
+let x_pm_deg = 180 + phase_low
+print x_pm_deg
+alter ix_probe ac=0
+
+* X loop at Y = VMID + 0.4 V (ac5, ac6)
+alter vy_offset dc=0.4
+alter vx_probe ac=1
+ac dec 20 1k 1g
+let v_probe = v(x)
+let i_probe = i(vx_probe)
+alter vx_probe ac=0
+alter ix_probe ac=1
+ac dec 20 1k 1g
+let gain = -1 / (1 - 1 / (2 * (ac5.i_probe * v(x) - ac5.v_probe * i(vx_probe)) + ac5.v_probe + i(vx_probe)))
+let gain_db = db(gain)
+let gain_phase = 180 / pi * cph(gain)
+meas ac ugf_high when gain_db=0 fall=1
+meas ac phase_high find gain_phase at=ugf_high
+let x_pm_deg = 180 + phase_high
+print x_pm_deg
+alter ix_probe ac=0
+
+* crossover spread over the swing
+let ugf_largest = max(max(ugf_mid, ugf_low), ugf_high)
+let ugf_smallest = min(min(ugf_mid, ugf_low), ugf_high)
+let x_ugf_spread = ugf_largest / ugf_smallest
+let x_ugf_low_mhz = ugf_low / 1e6
+let x_ugf_high_mhz = ugf_high / 1e6
+print x_ugf_spread x_ugf_low_mhz x_ugf_high_mhz
+
+* common-mode loop with no pad capacitance (ac7, ac8)
+alter vy_offset dc=0
+alter cpad_p capacitance=1f
+alter cpad_n capacitance=1f
+alter vcm_probe ac=1
+ac dec 20 1k 1g
+let v_probe = v(cm_drive)
+let i_probe = i(vcm_probe)
+alter vcm_probe ac=0
+alter icm_probe ac=1
+ac dec 20 1k 1g
+let gain = -1 / (1 - 1 / (2 * (ac7.i_probe * v(cm_drive) - ac7.v_probe * i(vcm_probe)) + ac7.v_probe + i(vcm_probe)))
+let gain_db = db(gain)
+let gain_phase = 180 / pi * cph(gain)
+meas ac cm_ugf_bare when gain_db=0 fall=1
+meas ac cm_phase_bare find gain_phase at=cm_ugf_bare
+let cm_pm_deg = 180 + cm_phase_bare
+let cm_ugf_mhz = cm_ugf_bare / 1e6
+print cm_pm_deg cm_ugf_mhz
+alter icm_probe ac=0
+
+* common-mode loop with 5 pF on each output (ac9, ac10)
+alter cpad_p capacitance=5p
+alter cpad_n capacitance=5p
+alter vcm_probe ac=1
+ac dec 20 1k 1g
+let v_probe = v(cm_drive)
+let i_probe = i(vcm_probe)
+alter vcm_probe ac=0
+alter icm_probe ac=1
+ac dec 20 1k 1g
+let gain = -1 / (1 - 1 / (2 * (ac9.i_probe * v(cm_drive) - ac9.v_probe * i(vcm_probe)) + ac9.v_probe + i(vcm_probe)))
+let gain_db = db(gain)
+let gain_phase = 180 / pi * cph(gain)
+meas ac cm_ugf_loaded when gain_db=0 fall=1
+meas ac cm_phase_loaded find gain_phase at=cm_ugf_loaded
+let cm_pm_deg = 180 + cm_phase_loaded
+let cm_ugf_mhz = cm_ugf_loaded / 1e6
+print cm_pm_deg cm_ugf_mhz
+.endc
+.end

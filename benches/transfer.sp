@@ -1,0 +1,49 @@
+* giant_balance current transfer, load centre returned to VMID, 100 kHz
+.include ../cells/giant_balance_core.spice
+.include ../cells/giant_balance.spice
+.include harness.inc
+.param vdd=1.8
+.param freq=100k
+
+* input, 0.4 V peak
+vy y_source 0 dc {vdd/2} sin({vdd/2} 0.4 {freq})
+ry y_source y 1k
+
+* the reference pin carries I_X alone, so its ammeter reads it
+vx_meter vmid_bus vmid_pin 0
+xdut vdd vss vmid_pin ibias y x zp zn trim0 trim1 trim2 trim3 trim4 trim5 giant_balance
+
+* returned load with pin ammeters
+vzp_meter zp load_p 0
+vzn_meter zn load_n 0
+rload_p load_p centre 2k
+rload_n load_n centre 2k
+vcentre_meter centre vmid_bus 0
+
+* quadrature products for the fundamental
+bsin_x sin_x 0 v = {-i(vx_meter) * sin(2 * pi * freq * time)}
+bcos_x cos_x 0 v = {-i(vx_meter) * cos(2 * pi * freq * time)}
+bsin_p sin_p 0 v = {i(vzp_meter) * sin(2 * pi * freq * time)}
+bcos_p cos_p 0 v = {i(vzp_meter) * cos(2 * pi * freq * time)}
+bsin_n sin_n 0 v = {i(vzn_meter) * sin(2 * pi * freq * time)}
+bcos_n cos_n 0 v = {i(vzn_meter) * cos(2 * pi * freq * time)}
+
+.control
+save v(sin_x) v(cos_x) v(sin_p) v(cos_p) v(sin_n) v(cos_n)
+tran 10n 40u 0 20n
+meas tran sx integ v(sin_x) from=20u to=40u
+meas tran cx integ v(cos_x) from=20u to=40u
+meas tran sp integ v(sin_p) from=20u to=40u
+meas tran cp integ v(cos_p) from=20u to=40u
+meas tran sn integ v(sin_n) from=20u to=40u
+meas tran cn integ v(cos_n) from=20u to=40u
+
+* ratios from the in-phase parts, so a reversed output reads negative
+let x_square = sx * sx + cx * cx
+let zp_ratio = (sp * sx + cp * cx) / x_square
+let zn_ratio = -(sn * sx + cn * cx) / x_square
+let balance_pct = 100 * sqrt((sp + sn) ^ 2 + (cp + cn) ^ 2) / sqrt(sp * sp + cp * cp)
+let ix_peak_ua = 2 * sqrt(x_square) / 20u * 1e6
+print zp_ratio zn_ratio balance_pct ix_peak_ua
+.endc
+.end

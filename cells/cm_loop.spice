@@ -1,0 +1,40 @@
+* common-mode sense and amplifier
+
+.subckt cm_loop vdd vss vmid zp zn cm_drive ib
+
+* midpoint sense, 257 kOhm a side
+xrp1 zp sp vss sky130_fd_pr__res_high_po w=0.35 l=128
+xrp2 sp mid vss sky130_fd_pr__res_high_po w=0.35 l=128
+xrn1 zn sn vss sky130_fd_pr__res_high_po w=0.35 l=128
+xrn2 sn mid vss sky130_fd_pr__res_high_po w=0.35 l=128
+
+* bypass the sense resistors to lift the sense pole
+xcsp zp mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcsn zn mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* bias input, 2 units of 2.5 uA
+xpib1 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpib2 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tail, 5 uA
+xtail1 tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail2 tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input pair, mid side drives the diode that is not copied
+xpma1 la mid tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpma2 la mid tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpva1 cm_drive vmid tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpva2 cm_drive vmid tail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* diode loads, one unit each
+* The z_mirror steering sink is 4 of these units, so it draws 4 x 2.5 uA = 10 uA
+* when mid equals vmid and matches the fixed source there.
+xnla la la vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnlb cm_drive cm_drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* estimated wire loads, dropped when drawn
+cwire_mid mid vss 5f
+cwire_tail tail vss 5f
+cwire_drive cm_drive vss 15f
+
+.ends cm_loop
