@@ -41,6 +41,8 @@ bcos_p cos_p 0 v = {i(vzp_meter) * cos(2 * pi * 10k * time)}
 bsin_n sin_n 0 v = {i(vzn_meter) * sin(2 * pi * 10k * time)}
 bcos_n cos_n 0 v = {i(vzn_meter) * cos(2 * pi * 10k * time)}
 
+.include measure/loop_gain.inc
+.include measure/fundamental.inc
 .control
 save v(sin_x) v(cos_x) v(sin_p) v(cos_p) v(sin_n) v(cos_n) v(x) v(cm_drive) i(vx_probe) i(vcm_probe)
 
@@ -52,9 +54,8 @@ meas tran sp integ v(sin_p) from=100u to=300u
 meas tran cp integ v(cos_p) from=100u to=300u
 meas tran sn integ v(sin_n) from=100u to=300u
 meas tran cn integ v(cos_n) from=100u to=300u
-let x_square = sx * sx + cx * cx
-let zp_ratio = (sp * sx + cp * cx) / x_square
-let zn_ratio = -(sn * sx + cn * cx) / x_square
+let zp_ratio = in_phase(sp, cp, sx, cx)
+let zn_ratio = -in_phase(sn, cn, sx, cx)
 print zp_ratio zn_ratio
 
 * X loop margin, floating body, Y = VMID (ac1, ac2)
@@ -66,7 +67,7 @@ let i_probe = i(vx_probe)
 alter vx_probe ac=0
 alter ix_probe ac=1
 ac dec 20 1k 1g
-let gain = -1 / (1 - 1 / (2 * (ac1.i_probe * v(x) - ac1.v_probe * i(vx_probe)) + ac1.v_probe + i(vx_probe)))
+let gain = return_ratio(ac1.v_probe, ac1.i_probe, v(x), i(vx_probe))
 let gain_db = db(gain)
 let gain_phase = 180 / pi * cph(gain)
 meas ac x_ugf when gain_db=0 fall=1
@@ -83,7 +84,7 @@ let i_probe = i(vcm_probe)
 alter vcm_probe ac=0
 alter icm_probe ac=1
 ac dec 20 1k 1g
-let gain = -1 / (1 - 1 / (2 * (ac3.i_probe * v(cm_drive) - ac3.v_probe * i(vcm_probe)) + ac3.v_probe + i(vcm_probe)))
+let gain = return_ratio(ac3.v_probe, ac3.i_probe, v(cm_drive), i(vcm_probe))
 let gain_db = db(gain)
 let gain_phase = 180 / pi * cph(gain)
 meas ac cm_ugf_bare when gain_db=0 fall=1
@@ -102,7 +103,7 @@ let i_probe = i(vcm_probe)
 alter vcm_probe ac=0
 alter icm_probe ac=1
 ac dec 20 1k 1g
-let gain = -1 / (1 - 1 / (2 * (ac5.i_probe * v(cm_drive) - ac5.v_probe * i(vcm_probe)) + ac5.v_probe + i(vcm_probe)))
+let gain = return_ratio(ac5.v_probe, ac5.i_probe, v(cm_drive), i(vcm_probe))
 let gain_db = db(gain)
 let gain_phase = 180 / pi * cph(gain)
 meas ac cm_ugf_loaded when gain_db=0 fall=1

@@ -23,6 +23,7 @@ rload zp zn 4k
 cpad_p zp vss 1f
 cpad_n zn vss 1f
 
+.include measure/loop_gain.inc
 .control
 save v(x) v(cm_drive) i(vx_probe) i(vcm_probe)
 
@@ -34,7 +35,7 @@ let i_probe = i(vx_probe)
 alter vx_probe ac=0
 alter ix_probe ac=1
 ac dec 20 1k 1g
-let gain = -1 / (1 - 1 / (2 * (ac1.i_probe * v(x) - ac1.v_probe * i(vx_probe)) + ac1.v_probe + i(vx_probe)))
+let gain = return_ratio(ac1.v_probe, ac1.i_probe, v(x), i(vx_probe))
 let gain_db = db(gain)
 let gain_mag = mag(gain)
 let gain_phase = 180 / pi * cph(gain)
@@ -55,7 +56,7 @@ let i_probe = i(vx_probe)
 alter vx_probe ac=0
 alter ix_probe ac=1
 ac dec 20 1k 1g
-let gain = -1 / (1 - 1 / (2 * (ac3.i_probe * v(x) - ac3.v_probe * i(vx_probe)) + ac3.v_probe + i(vx_probe)))
+let gain = return_ratio(ac3.v_probe, ac3.i_probe, v(x), i(vx_probe))
 let gain_db = db(gain)
 let gain_phase = 180 / pi * cph(gain)
 meas ac ugf_low when gain_db=0 fall=1
@@ -73,7 +74,7 @@ let i_probe = i(vx_probe)
 alter vx_probe ac=0
 alter ix_probe ac=1
 ac dec 20 1k 1g
-let gain = -1 / (1 - 1 / (2 * (ac5.i_probe * v(x) - ac5.v_probe * i(vx_probe)) + ac5.v_probe + i(vx_probe)))
+let gain = return_ratio(ac5.v_probe, ac5.i_probe, v(x), i(vx_probe))
 let gain_db = db(gain)
 let gain_phase = 180 / pi * cph(gain)
 meas ac ugf_high when gain_db=0 fall=1
@@ -83,9 +84,7 @@ print x_pm_deg
 alter ix_probe ac=0
 
 * crossover spread over the swing
-let ugf_largest = max(max(ugf_mid, ugf_low), ugf_high)
-let ugf_smallest = min(min(ugf_mid, ugf_low), ugf_high)
-let x_ugf_spread = ugf_largest / ugf_smallest
+let x_ugf_spread = spread(ugf_mid, ugf_low, ugf_high)
 let x_ugf_low_mhz = ugf_low / 1e6
 let x_ugf_high_mhz = ugf_high / 1e6
 print x_ugf_spread x_ugf_low_mhz x_ugf_high_mhz
@@ -101,7 +100,7 @@ let i_probe = i(vcm_probe)
 alter vcm_probe ac=0
 alter icm_probe ac=1
 ac dec 20 1k 1g
-let gain = -1 / (1 - 1 / (2 * (ac7.i_probe * v(cm_drive) - ac7.v_probe * i(vcm_probe)) + ac7.v_probe + i(vcm_probe)))
+let gain = return_ratio(ac7.v_probe, ac7.i_probe, v(cm_drive), i(vcm_probe))
 let gain_db = db(gain)
 let gain_phase = 180 / pi * cph(gain)
 meas ac cm_ugf_bare when gain_db=0 fall=1
@@ -121,7 +120,7 @@ let i_probe = i(vcm_probe)
 alter vcm_probe ac=0
 alter icm_probe ac=1
 ac dec 20 1k 1g
-let gain = -1 / (1 - 1 / (2 * (ac9.i_probe * v(cm_drive) - ac9.v_probe * i(vcm_probe)) + ac9.v_probe + i(vcm_probe)))
+let gain = return_ratio(ac9.v_probe, ac9.i_probe, v(cm_drive), i(vcm_probe))
 let gain_db = db(gain)
 let gain_phase = 180 / pi * cph(gain)
 meas ac cm_ugf_loaded when gain_db=0 fall=1

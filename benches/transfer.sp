@@ -28,6 +28,7 @@ bcos_p cos_p 0 v = {i(vzp_meter) * cos(2 * pi * freq * time)}
 bsin_n sin_n 0 v = {i(vzn_meter) * sin(2 * pi * freq * time)}
 bcos_n cos_n 0 v = {i(vzn_meter) * cos(2 * pi * freq * time)}
 
+.include measure/fundamental.inc
 .control
 save v(sin_x) v(cos_x) v(sin_p) v(cos_p) v(sin_n) v(cos_n)
 tran 10n 40u 0 20n
@@ -39,11 +40,10 @@ meas tran sn integ v(sin_n) from=20u to=40u
 meas tran cn integ v(cos_n) from=20u to=40u
 
 * ratios from the in-phase parts, so a reversed output reads negative
-let x_square = sx * sx + cx * cx
-let zp_ratio = (sp * sx + cp * cx) / x_square
-let zn_ratio = -(sn * sx + cn * cx) / x_square
-let balance_pct = 100 * sqrt((sp + sn) ^ 2 + (cp + cn) ^ 2) / sqrt(sp * sp + cp * cp)
-let ix_peak_ua = 2 * sqrt(x_square) / 20u * 1e6
+let zp_ratio = in_phase(sp, cp, sx, cx)
+let zn_ratio = -in_phase(sn, cn, sx, cx)
+let balance_pct = sum_share_pct(sp, cp, sn, cn)
+let ix_peak_ua = 2 * sqrt(sx * sx + cx * cx) / 20u * 1e6
 print zp_ratio zn_ratio balance_pct ix_peak_ua
 .endc
 .end
