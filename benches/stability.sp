@@ -84,9 +84,10 @@ print x_pm_deg
 alter ix_probe ac=0
 
 * crossover spread over the swing
-let x_ugf_spread = spread(ugf_mid, ugf_low, ugf_high)
-let x_ugf_low_mhz = ugf_low / 1e6
-let x_ugf_high_mhz = ugf_high / 1e6
+* each meas sits in the plot of its own run
+let x_ugf_spread = spread(ac2.ugf_mid, ac4.ugf_low, ac6.ugf_high)
+let x_ugf_low_mhz = ac4.ugf_low / 1e6
+let x_ugf_high_mhz = ac6.ugf_high / 1e6
 print x_ugf_spread x_ugf_low_mhz x_ugf_high_mhz
 
 * common-mode loop with no pad capacitance (ac7, ac8)

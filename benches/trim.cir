@@ -131,13 +131,15 @@ tran 20n 20u 0 100n
 meas tran high_supply avg i(vload) from=18u to=20u
 meas tran high_supply_code find v(code) at=19u
 
-let drift_cold = abs(cold - trimmed)
-let drift_hot = abs(hot - trimmed)
-let drift_low = abs(low_supply - trimmed)
-let drift_high = abs(high_supply - trimmed)
+* each meas sits in the plot of its own run
+let drift_cold = abs(tran2.cold - tran1.trimmed)
+let drift_hot = abs(tran3.hot - tran1.trimmed)
+let drift_low = abs(tran4.low_supply - tran1.trimmed)
+let drift_high = abs(high_supply - tran1.trimmed)
 let drift_na = max(max(drift_cold, drift_hot), max(drift_low, drift_high)) * 1e9
-let code_misses = (abs(cold_code - found) > 0.5) + (abs(hot_code - found) > 0.5)
-+ + (abs(low_supply_code - found) > 0.5) + (abs(high_supply_code - found) > 0.5)
+let misses_temperature = (abs(tran2.cold_code - tran1.found) gt 0.5) + (abs(tran3.hot_code - tran1.found) gt 0.5)
+let misses_supply = (abs(tran4.low_supply_code - tran1.found) gt 0.5) + (abs(high_supply_code - tran1.found) gt 0.5)
+let code_misses = misses_temperature + misses_supply
 print drift_na code_misses
 
 * untrimmed again on the same draw (tran6)
@@ -154,6 +156,6 @@ alter @vload_code[pwl] = [ 0 1 1u 1 1.001u 0 ]
 alter @vreset[pwl] = [ 0 1 1.2u 1 1.201u 0 2u 0 2.001u 1 ]
 tran 20n 20u 0 100n
 meas tran repeated avg i(vload) from=18u to=20u
-let draw_difference_na = abs(repeated - untrimmed) * 1e9
+let draw_difference_na = abs(repeated - tran1.untrimmed) * 1e9
 print draw_difference_na
 .endc

@@ -13,12 +13,12 @@ xcsp zp mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcsn zn mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * bias input, 2 units of 2.5 uA
-xpib1 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpib2 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpib1 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpib2 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * tail, 5 uA
-xtail1 tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xtail2 tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail1 tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail2 tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * input pair, mid side drives the diode that is not copied
 xpma1 la mid tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -29,8 +29,12 @@ xpva2 cm_drive vmid tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=1
 * diode loads, one unit each
 * The z_mirror steering sink is 4 of these units, so it draws 4 x 2.5 uA = 10 uA
 * when mid equals vmid and matches the fixed source there.
-xnla la la vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnlb cm_drive cm_drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnla lla la vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnlb llb cm_drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* load cascodes, so the load units sit near the sink drain voltage
+xnca la la lla vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xncb cm_drive cm_drive llb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * estimated wire loads, dropped when drawn
 cwire_mid mid vss 5f
