@@ -2,13 +2,14 @@
 
 .subckt cm_loop vdd vss vmid zp zn cm_drive ib
 
-* midpoint sense, 257 kOhm a side
+* midpoint sense, 257 kOhm a side, 206 kOhm with resistors low at -40 C
 xrp1 zp sp vss sky130_fd_pr__res_high_po w=0.35 l=128
 xrp2 sp mid vss sky130_fd_pr__res_high_po w=0.35 l=128
 xrn1 zn sn vss sky130_fd_pr__res_high_po w=0.35 l=128
 xrn2 sn mid vss sky130_fd_pr__res_high_po w=0.35 l=128
 
-* bypass the sense resistors to lift the sense pole
+* bypass the sense resistors, about 50 fF each
+* The bypass lifts the sense pole well above the 8 MHz crossover and loads zp and zn alike.
 xcsp zp mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcsn zn mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
@@ -17,18 +18,20 @@ xpib1 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 
 xpib2 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * tail, 5 uA
+* L = 4 keeps the copy at 5 uA with 0.2 V across at ss, -40 C and 1.62 V
 xtail1 tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xtail2 tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * input pair, mid side drives the diode that is not copied
+* wide and short for headroom, the pair sources sit 0.22 V below vdd at ss, -40 C
 xpma1 la mid tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xpma2 la mid tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xpva1 cm_drive vmid tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xpva2 cm_drive vmid tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * diode loads, one unit each
-* The z_mirror steering sink is 4 of these units, so it draws 4 x 2.5 uA = 10 uA
-* when mid equals vmid and matches the fixed source there.
+* The z_mirror steering sink is 4 of these units on cm_drive, so it draws 4 x 2.5 uA
+* = 10 uA when mid equals vmid and cancels its fixed source there.
 xnla lla la vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnlb llb cm_drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -20,10 +20,12 @@ xnbp vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6 ad=0.1218 as=0.1218 
 * sets vbp so the mirror sources sit near vdd - 0.3 V
 xpbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* feed level replica, about 1.25 uA
-* The replica pair sits between two equal resistors, so its middle node lands at vdd/2
-* plus half the difference of the two gate-source drops. The input common-gate devices
-* copy it at 20 times the current density ratio of width.
+* feed level replica, about 1 uA
+* The replica pair sits between two equal resistors, so mref lands at vdd/2 plus half
+* the difference of the two gate-source drops. The common-gate inputs are 20 and 25 times
+* wider than the replica devices, so at the 25 uA standby they repeat that level at the
+* feed pins. The replica current falls at 1.62 V, which leaves feed_p about 0.11 V above
+* vmid at ss, -40 C.
 xrtop1 vdd rt vss sky130_fd_pr__res_high_po w=0.35 l=128
 xrtop2 rt vgn vss sky130_fd_pr__res_high_po w=0.35 l=128
 xnrep vgn vgn mref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -32,10 +34,12 @@ xrbot1 vgp rb vss sky130_fd_pr__res_high_po w=0.35 l=128
 xrbot2 rb vss vss sky130_fd_pr__res_high_po w=0.35 l=128
 
 * NMOS mirror input, holds feed_p at the replica level
+* wide so feed_p moves little between 25 uA and 125 uA
 xpcg na vgp feed_p vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* wide cascode leaves 0.23 V across the reference at 125 uA
 xn3 na vbn ns1 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* NMOS mirror reference, 4 units, 125 uA at 0.3 V ss cold
+* NMOS mirror reference, 4 units, 125 uA with 0.23 V across at ss, -40 C
 xn1a ns1 na vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xn1b ns1 na vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xn1c ns1 na vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -50,9 +54,10 @@ xn4 zn vbn ns2 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.5
 
 * PMOS mirror input, holds feed_n at the replica level
 xncg pb vgn feed_n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* wide cascode leaves 0.19 V across the reference at 125 uA
 xp7 pb vbp ps1 vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
-* PMOS mirror reference, 5 units, 125 uA at 0.3 V ss cold
+* PMOS mirror reference, 5 units, 125 uA with 0.19 V across at ss, -40 C
 xp5a ps1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xp5b ps1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xp5c ps1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -78,7 +83,10 @@ xpst7 pst ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58
 xpst8 pst ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpstc zn vbp pst vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* steering sink, 4 copies of the cm_loop load unit, 10 uA balanced
+* steering sink, 4 copies of the cm_loop load unit
+* The cm_loop load unit (nfet_01v8 w=2 l=2) carries 2.5 uA with mid at vmid, so these
+* 4 units draw 10 uA at that gate voltage and cancel the fixed source exactly there.
+* The cascode holds them near 0.3 V, which the cascoded cm_loop loads also see.
 xnsk1 nsk cm_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnsk2 nsk cm_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnsk3 nsk cm_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -86,6 +94,8 @@ xnsk4 nsk cm_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 xnskc zn vbn nsk vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * common-mode pole
+* About 1 pF puts the common-mode crossover near 8 MHz with a floating load. It is kept
+* this small because a capacitor on zn alone lags I_ZN behind I_ZP on a returned load.
 xczn zn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * estimated wire loads, dropped when drawn
