@@ -1,0 +1,156 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers with no part in it, who
+had only the requirements and the plan. Each finding below held for the plan
+and was fixed in it, or is still open. A second review of the plan added
+cases R2-1 to R2-3. The last column names the bench, row or run that covers
+the finding. Figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - On a floating load the pin currents are equal by Kirchhoff's law, so
+       zn_ratio copies zp_ratio and a Z- mirror 10 percent low passes.
+     - serious
+     - The transfer bench returns the load centre to VMID through a 0 V
+       source and measures each pin. The randles bench returns its body node
+       for the ratios.
+     - transfer and randles benches; planted fault
+       zn_mirror_unit_on_reference, which must fail zn_transfer
+   * - DR2
+     - With the load returned, the common-mode loop cannot correct the
+       mirrors at 100 kHz, so mirror error is imbalance.
+     - serious
+     - The inverting mirrors carry the balance alone, cascoded, with their
+       poles above 16 MHz at standby.
+     - transfer bench, balance row at every corner
+   * - DR3
+     - The X loop gain moves with the class-AB current, which gives a THD
+       near -28 dB at 50 kHz.
+     - serious
+     - Miller capacitor from X to drive, 25 uA output standby, crossover and
+       50 kHz gain printed at three input levels.
+     - stability bench (x_loop_pm, x_loop_crossover, x_loop_flatness,
+       x_loop_gain_50k), thd row
+   * - DR4
+     - Up to 94.5 DAC units in parallel at X load it to 42 to 127 kOhm and
+       spoil the transfer ratio.
+     - serious
+     - Steered and cascoded units, at least 4 MOhm for the whole DAC at every
+       code over X = VMID +/- 0.4 V.
+     - dac_rout bench, row dac_output_resistance; transfer rows
+   * - DR5
+     - Without placed capacitance the common-mode crossover lands near
+       25 MHz and the margin falls below 22 degrees.
+     - serious
+     - A 1 pF MIM capacitor on ZN sets the common-mode pole. The margin is
+       taken with 0 and 5 pF on each output.
+     - stability and randles benches, cm_loop_pm rows
+   * - DR6
+     - The peak current is largest with resistors low at -40 C (121 uA) and
+       smallest with resistors high at 85 C (85 uA).
+     - serious
+     - Output devices, copies and mirrors sized for 125 uA at ss, -40 C,
+       1.62 V. The every-corner function band is 80 to 125 uA.
+     - function rows; crossings run (not yet run, listed)
+   * - DR7
+     - The sense string takes 0.8 percent of the current in phase.
+     - minor
+     - Added to the transfer budget.
+     - transfer rows
+   * - DR8
+     - A one-sided search ends within one LSB, not half an LSB.
+     - minor
+     - Budget corrected to about 280 nA at 3 sigma.
+     - trim bench, trimmed_dc row
+   * - DR9
+     - Repeating the search at the drift conditions reports a residual, not
+       drift, and a new netlist can draw another sample.
+     - minor
+     - The 27 C code is written back through load and code_in in the same
+       ngspice session, and the untrimmed current is read again.
+     - trim bench, rows trim_code_written_back and trim_same_draw
+   * - DR10
+     - A reset to code 0 drives 4 uA into the electrodes, and a search that
+       ends at a limit goes unseen.
+     - minor
+     - Reset code 32 and an at_limit output.
+     - trim bench prints search_at_limit; SAR bench not built yet
+   * - DR11
+     - A model that reuses the 100 kHz gain for the DAC path is off by up
+       to 152 nA.
+     - minor
+     - The DAC path takes its gain from a DC sweep of the DAC alone.
+     - model bench, not built yet
+   * - DR12
+     - Wide sense resistors load the sense node and pull its pole down.
+     - minor
+     - w = 0.35 um and 257 kOhm nominal.
+     - stability bench
+   * - DR13
+     - Gate load and gain spread of the plan described different devices.
+     - minor
+     - Budgets recomputed.
+     - stability bench
+   * - DR14
+     - References and copies of the inverting path sit at different V_DS,
+       which gives 2 to 4 percent imbalance on a returned load.
+     - serious
+     - The mirror inputs hold feed_p and feed_n near VMID through common-gate
+       devices biased from a replica, and every mirror device is cascoded.
+     - transfer bench at every corner, balance and zn_transfer rows
+   * - DR15
+     - At the signal peaks the output-node resistance falls, so a loop-based
+       balance was half its budget.
+     - serious
+     - Superseded by DR2. The common-mode margin runs keep the real output
+       resistance.
+     - stability bench, cm_loop_pm rows
+   * - DR16
+     - VMID fed through 1 kOhm would carry I_X and cut it to 80 uA.
+     - minor
+     - Benches drive VMID through 10 Ohm.
+     - every bench
+   * - DR17
+     - The Randles DC path cannot carry the 100 uA of a DC input at the
+       swing ends, so the X loop cannot be biased there.
+     - minor
+     - Randles margins are taken at Y = VMID, and the peaks are covered in
+       transient.
+     - randles bench
+   * - DR18
+     - A balanced output level that differs from the steering sink's gate
+       gives about 20 mV of midpoint offset.
+     - minor
+     - lvt amplifier inputs, and a steering sink of the amplifier's load unit
+       at a 4 to 1 ratio, both cascoded.
+     - startup row
+   * - R2-1
+     - With the body returned and Y at VMID, I_ZP is trimmed near zero but
+       I_ZN keeps the feed copy and mirror errors, so DC current flows into
+       the ZN electrode while trimmed_dc passes.
+     - serious
+     - Open. A second trim for Z- and a returned-load trim row are needed.
+     - listed in signoff/pending as returned_load_dc_trim
+   * - R2-2
+     - A system that ties the tester clock off never loads the fused code if
+       load is sampled on the clock.
+     - serious
+     - A held load drives the DAC from code_in without a clock edge, and a
+       clock edge while load is high stores the code.
+     - not tested yet: the SAR bench, listed in signoff/pending, must power
+       up with no clock edge and check that trim equals code_in
+   * - R2-3
+     - With Y at VMID the start-up row passes with a dead X loop.
+     - serious
+     - Y sits 0.2 V above and then below VMID during the ramp, and the load
+       current must match I_X within 5 percent.
+     - startup bench

@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+"""Results table of the README, from a sign-off run"""
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+START = "<!-- results: written by doc/results.py -->"
+END = "<!-- end of results -->"
+
+
+def row_names(config):
+    """{text of the table's Row column: row name}, over the configuration and what it includes."""
+    names, files = {}, [Path(config)]
+    while files:
+        settings = tomllib.loads(files.pop().read_text())
+        files += [Path(settings["include"])] if "include" in settings else []
+        names |= {row.get("about", row["name"]): row["name"] for row in settings.get("spec", [])}
+    return names
+
+
+def table(spec_folder, run_name, config):
+    rows = (spec_folder / "table.md").read_text().strip().splitlines()
+    if len(rows) < 3 or not rows[0].startswith("| Row |"):
+        raise SystemExit(f"{spec_folder}/table.md is not a sign-off table")
+    with open(spec_folder / "values.csv", newline="") as stream:
+        netlists = {}
+        for entry in csv.DictReader(stream):
+            netlists.setdefault(entry["row"], set()).add(entry["netlist"])
+    lines = [f"Figures from `{run_name}`. Every figure is simulated on the schematic netlists "
+             "with estimated wire loads, unless its Netlist column says otherwise.", "",
+             "| Row | Limit | Worst | Unit | Where | Status | Netlist |", "|---|---|---|---|---|---|---|"]
+    for row in rows[2:]:
+        cells = [cell.strip() for cell in row.strip("|").split("|")]
+        if len(cells) != 8:
+            raise SystemExit(f"unreadable row in table.md: {row}")
+        about, limit, worst, unit, where, _, _, status = cells
+        name = row_names(config).get(about.replace("\\|", "|"), "")
+        netlist = ", ".join(sorted(netlists.get(name, {"not measured"})))
+        lines.append(f"| {about} | {limit} | {worst} | {unit} | {where} | {status} | {netlist} |")
+    return "\n".join(lines)
+
+
+def main():
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: doc/results.py CONFIG SPEC_FOLDER RUN_NAME")
+    config, spec_folder, run_name = sys.argv[1], Path(sys.argv[2]), sys.argv[3]
+    readme = Path("README.md")
+    text = readme.read_text()
+    if START not in text or END not in text:
+        raise SystemExit("README.md has no results markers")
+    print(f"writing the results of {spec_folder} into README.md")
+    body = table(spec_folder, run_name, config)
+    readme.write_text(re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: f"{START}\n{body}\n{END}", text, flags=re.S))
+
+
+if __name__ == "__main__":
+    main()
