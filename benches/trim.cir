@@ -9,9 +9,12 @@ ry y_source y 1k
 
 xdut vdd vss vmid_bus ibias y x zp zn trim0 trim1 trim2 trim3 trim4 trim5 giant_balance
 
-* floating load with its ammeter
+* load with pin ammeters, floating until its centre is returned
 vload zp load_p 0
-rload load_p zn 4k
+rload_p load_p centre 2k
+rload_n centre load_n 2k
+vload_n zn load_n 0
+rreturn centre vmid_bus 1e12
 
 * tester controls at 0 and 1 V logic levels
 vclock clock 0 pulse(0 1 10u 1n 1n 5u 10u)
@@ -59,7 +62,7 @@ bcode code 0 v = {(v(trim0) > v(vdd) / 2) + 2 * (v(trim1) > v(vdd) / 2) + 4 * (v
 + + 8 * (v(trim3) > v(vdd) / 2) + 16 * (v(trim4) > v(vdd) / 2) + 32 * (v(trim5) > v(vdd) / 2)}
 
 .control
-save i(vload) v(code) v(done) v(at_limit)
+save i(vload) i(vload_n) v(code) v(done) v(at_limit)
 
 * search at the corner (tran1)
 tran 20n 90u 0 100n
@@ -139,13 +142,25 @@ let drift_high = abs(high_supply - tran1.trimmed)
 let drift_na = max(max(drift_cold, drift_hot), max(drift_low, drift_high)) * 1e9
 let misses_temperature = (abs(tran2.cold_code - tran1.found) gt 0.5) + (abs(tran3.hot_code - tran1.found) gt 0.5)
 let misses_supply = (abs(tran4.low_supply_code - tran1.found) gt 0.5) + (abs(high_supply_code - tran1.found) gt 0.5)
-let code_misses = misses_temperature + misses_supply
-print drift_na code_misses
+print drift_na
 
-* untrimmed again on the same draw (tran6)
+* found code on a returned load (tran6)
 alter vsupply dc=@VDD@
 alter vreference dc=@VMID@
 alter vy dc=@VMID@
+alter rreturn resistance=1m
+tran 20n 20u 0 100n
+meas tran returned_zp avg i(vload) from=18u to=20u
+meas tran returned_zn avg i(vload_n) from=18u to=20u
+meas tran returned_code find v(code) at=19u
+let returned_zp_na = abs(returned_zp) * 1e9
+let returned_zn_na = abs(returned_zn) * 1e9
+let misses_returned = abs(returned_code - tran1.found) gt 0.5
+let code_misses = tran5.misses_temperature + tran5.misses_supply + misses_returned
+print returned_zp_na returned_zn_na code_misses
+alter rreturn resistance=1e12
+
+* untrimmed again on the same draw (tran7)
 alter @vcode0[pwl] = [ 0 1 1u 1 ]
 alter @vcode1[pwl] = [ 0 1 1u 1 ]
 alter @vcode2[pwl] = [ 0 1 1u 1 ]

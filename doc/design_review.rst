@@ -138,16 +138,18 @@ the finding. Figures are in the README.
        I_ZN keeps the feed copy and mirror errors, so DC current flows into
        the ZN electrode while trimmed_dc passes.
      - serious
-     - Open. A second trim for Z- and a returned-load trim row are needed.
-     - listed in signoff/pending as returned_load_dc_trim
+     - Open. A second trim for Z- is needed. The trim bench now measures
+       each pin's DC current after trim on the returned load.
+     - rows returned_zp_dc and returned_zn_dc of the trim bench, listed in
+       signoff/pending while they miss
    * - R2-2
      - A system that ties the tester clock off never loads the fused code if
        load is sampled on the clock.
      - serious
      - A held load drives the DAC from code_in without a clock edge, and a
        clock edge while load is high stores the code.
-     - not tested yet: the SAR bench, listed in signoff/pending, must power
-       up with no clock edge and check that trim equals code_in
+     - tests/logic/sar_power_up.sv (power-on reset, load held, no clock
+       edge), run by tests/run
    * - R2-3
      - With Y at VMID the start-up row passes with a dead X loop.
      - serious
