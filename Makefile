@@ -24,5 +24,10 @@ test: all
 	bash tests/run
 	signoff run $(CONFIG)
 
+# Crossings are recorded whether they pass or not.
+crossings: all
+	-signoff run crossings/crossings.toml --out build/crossings
+	python3 doc/results.py crossings/crossings.toml build/crossings/spec "make crossings, $$(date -u +%Y-%m-%d)" doc/crossings.md
+
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Results table of the README, from a sign-off run"""
+"""Results table of a document, from a sign-off run"""
 import csv
 import re
 import sys
@@ -43,16 +43,15 @@ def table(spec_folder, run_name, config):
 
 
 def main():
-    if len(sys.argv) != 4:
-        raise SystemExit("usage: doc/results.py CONFIG SPEC_FOLDER RUN_NAME")
-    config, spec_folder, run_name = sys.argv[1], Path(sys.argv[2]), sys.argv[3]
-    readme = Path("README.md")
-    text = readme.read_text()
+    if len(sys.argv) != 5:
+        raise SystemExit("usage: doc/results.py CONFIG SPEC_FOLDER RUN_NAME DOCUMENT")
+    config, spec_folder, run_name, document = sys.argv[1], Path(sys.argv[2]), sys.argv[3], Path(sys.argv[4])
+    text = document.read_text()
     if START not in text or END not in text:
-        raise SystemExit("README.md has no results markers")
-    print(f"writing the results of {spec_folder} into README.md")
+        raise SystemExit(f"{document} has no results markers")
+    print(f"writing the results of {spec_folder} into {document}")
     body = table(spec_folder, run_name, config)
-    readme.write_text(re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: f"{START}\n{body}\n{END}", text, flags=re.S))
+    document.write_text(re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: f"{START}\n{body}\n{END}", text, flags=re.S))
 
 
 if __name__ == "__main__":

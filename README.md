@@ -64,5 +64,7 @@ Two commands cover the work:
 
 While designing, run one bench at one corner, for example
 `signoff sim signoff/giant_balance.toml transfer --corner tt`. After a full
-run, `doc/results.py signoff/giant_balance.toml build/signoff/giant_balance/spec "RUN"`
-rewrites the results table above.
+run, `doc/results.py signoff/giant_balance.toml build/signoff/giant_balance/spec "RUN" README.md`
+rewrites the results table above. `make crossings` runs the short benches at
+the crossings of process, supply, temperature and resistor corners, outside
+CI, and records them in `doc/crossings.md`.
