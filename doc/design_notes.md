@@ -81,3 +81,30 @@ block benches with ideal neighbours unless a bench of the project is named.
   each drift run, and checks the code at the DAC pins (trim_code_written_back).
 - meas does not work on a noise analysis. The noise bench runs a one-point
   .noise at 10 kHz and reads onoise_spectrum.
+
+## Copy ratio on a low-impedance load (randles_zp_compliance)
+
+The first cut missed randles_zp_compliance at ss_cold with I_ZP/I_X = 1.0324
+(signoff sim, randles bench), and gave 1.022 to 1.032 at the three corners.
+The Z+ and feed copies shared gates with the output pair, but X swings
+VMID +/- 0.4 V while ZP hardly moves on a Randles load, so channel-length
+modulation made every copy deliver 2 to 6 percent more at the peaks.
+
+- Attempt 1: a cascode on every copy (Z+ and feed, both polarities), with a
+  gate generator that follows X. An NMOS follower from X and a matching diode
+  repeat X without loading it, and a diode-connected PMOS below gives X less
+  one cascode drop (the NMOS side is the mirror image), 2.5 uA a branch. With
+  80 and 40 um cascodes every sign-off corner passed (randles 1.001 to 1.005),
+  but a scratch run at ff, 85 C, 1.62 V with 125 uA peaks put the PMOS copies
+  5 percent low. At 0.2 V across, the L=0.5 cascode needs more V_SG than its
+  replica diode, so the copy drain sat 60 mV above X.
+- Attempt 2: the cascodes widened to 120 and 60 um, so the replica matches
+  the cascode current density near 150 uA. randles ratios are 1.004 to 1.007,
+  transfer ratios 0.992 to 0.998, THD improves by 4 to 9 dB and the
+  common-mode margin by up to 6 degrees at ff_hot (signoff sim, one bench a
+  corner). Quiescent power rises from 0.460 to 0.486 mW at tt.
+- A fixed copy ratio was not tried, because the error is zero at standby and
+  grows with the swing, so sizing would only shift it.
+
+At ss_cold the generators run into the rail at mid-scale on the side that
+carries only standby current, which is harmless there but leaves no headroom.
