@@ -60,7 +60,7 @@ the finding. Figures are in the README.
      - serious
      - Output devices, copies and mirrors sized for 125 uA at ss, -40 C,
        1.62 V. The every-corner function band is 80 to 125 uA.
-     - function rows; crossings run (not yet run, listed)
+     - function rows; make crossings, recorded in doc/crossings.md
    * - DR7
      - The sense string takes 0.8 percent of the current in phase.
      - minor

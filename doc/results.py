@@ -32,7 +32,7 @@ def table(spec_folder, run_name, config):
              "with estimated wire loads, unless its Netlist column says otherwise.", "",
              "| Row | Limit | Worst | Unit | Where | Status | Netlist |", "|---|---|---|---|---|---|---|"]
     for row in rows[2:]:
-        cells = [cell.strip() for cell in row.strip("|").split("|")]
+        cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", row.strip().strip("|"))]
         if len(cells) != 8:
             raise SystemExit(f"unreadable row in table.md: {row}")
         about, limit, worst, unit, where, _, _, status = cells
