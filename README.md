@@ -41,6 +41,44 @@ held, the code on `code_in` drives the DAC with no clock edge needed.
 ## Results
 
 <!-- results: written by doc/results.py -->
+Figures from `signoff run signoff/giant_balance.toml in .ci/run on a clean clone of 28ee6ba, 2026-12-24`. Every figure is simulated on the schematic netlists with estimated wire loads, unless its Netlist column says otherwise.
+
+| Row | Limit | Worst | Unit | Where | Status | Netlist |
+|---|---|---|---|---|---|---|
+| Load current amplitude, 10 kHz, 0.4 V peak input, typical | at least 95, at most 105 | 98.794 | uA | tt | met on the schematic | schematic |
+| Load current amplitude, 10 kHz, 0.4 V peak input, band set by the spread of R_X over corners and crossings plus 5 percent | at least 80, at most 125 | 90.306 | uA | ss_cold | met on the schematic | schematic |
+| I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.99237 |  | ff_hot | met on the schematic | schematic |
+| -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.99618 |  | ff_hot | met on the schematic | schematic |
+| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID | at most 1 | 0.47838 | % | ff_hot | met on the schematic | schematic |
+| Load-current THD at 50 kHz, 100 uA peak | at most -46 | -53.867 | dB | ss_cold | met on the schematic | schematic |
+| \|DC load current\| after trim, Y at VMID | at most 500 | 127.19 | nA | ff_hot temp=27 vdd=1.8 sample 19 | met on the schematic | schematic |
+| \|DC load current\| before trim, printed only | no limit | 2264.7 | nA | tt temp=27 vdd=1.8 sample 1 | measured on the schematic (stretch) | schematic |
+| Largest change of trimmed DC load current from -40 C to 85 C and 1.62 V to 1.98 V, printed only | no limit | 123.38 | nA | tt temp=27 vdd=1.8 sample 1 | measured on the schematic (stretch) | schematic |
+| X loop phase margin, 4 kOhm load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 58.215 | deg | tt | met on the schematic | schematic |
+| Common-mode loop phase margin, floating 4 kOhm load, worst of 0 and 5 pF on each output | at least 50 | 58.196 | deg | ff_hot | met on the schematic | schematic |
+| X loop phase margin, Randles load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 58.238 | deg | tt | met on the schematic | schematic |
+| Common-mode loop phase margin, floating Randles load, worst of 0 and 5 pF on each output | at least 50 | 58.983 | deg | ff_hot | met on the schematic | schematic |
+| I_Z+/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0065 |  | ss_cold | met on the schematic | schematic |
+| -I_Z-/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0071 |  | ff_hot | met on the schematic | schematic |
+| Settling after a supply ramp: \|V_X - V_Y\| below 5 mV and load midpoint within 10 mV of VMID | at most 50 | 10.065 | us | ff_hot | met on the schematic | schematic |
+| Quiescent power, bias input included, Y at VMID | at most 0.7 | 0.48573 | mW | tt | met on the schematic | schematic |
+| Output current noise at 10 kHz, estimated from .noise | at most 20 | 33.876 | pA/rtHz | ss_cold | missed on the schematic (stretch) | schematic |
+| Largest model error on DC load current over all 64 trim codes | at most 127 |  | nA |  | not measured | not measured |
+| Failed checks of the self-checking trim bench around the model | at most 0 |  |  |  | not measured | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  | not measured | not measured |
+| Router violations after the stock flow | at most 0 |  |  |  | not measured | not measured |
+| Setup slack at the slow corner, 5 percent derate | at least 0 |  | ns |  | not measured | not measured |
+| Hold slack at the slow corner, 5 percent derate | at least 0 |  | ns |  | not measured | not measured |
+| Setup slack at the fast corner, 5 percent derate | at least 0 |  | ns |  | not measured | not measured |
+| Hold slack at the fast corner, 5 percent derate | at least 0 |  | ns |  | not measured | not measured |
+| Least DAC output resistance at X over codes 0, 32 and 63 and X = VMID +/- 0.4 V | at least 4 | 25.06 | MOhm | ff_hot | met on the schematic | schematic |
+| X loop unity-gain frequency at Y = VMID, 10 pF on X | at least 1 | 2.0429 | MHz | ss_cold | met on the schematic | schematic |
+| Largest over smallest X loop unity-gain frequency over Y = VMID and VMID +/- 0.4 V | at most 1.5 | 1.282 |  | ss_cold | met on the schematic | schematic |
+| X loop gain magnitude at 50 kHz, Y = VMID, 10 pF on X | at least 40 | 41.311 |  | ss_cold | met on the schematic | schematic |
+| Drift and returned-load runs whose DAC pins did not carry the code found at 27 C | at most 0 | 0 |  | tt temp=27 vdd=1.8 sample 1 | met on the schematic | schematic |
+| Untrimmed DC load current repeated after the drift runs, less the first reading | at most 1 | 0 | nA | tt temp=27 vdd=1.8 sample 1 | met on the schematic | schematic |
+| \|DC current of the ZP pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 161.79 | nA | ff_hot temp=27 vdd=1.8 sample 1 | met on the schematic | schematic |
+| \|DC current of the ZN pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 1552 | nA | ss_cold temp=27 vdd=1.8 sample 1 | missed on the schematic | schematic |
 <!-- end of results -->
 
 The open items, with their reasons, are in `signoff/pending`. The design

@@ -108,3 +108,15 @@ modulation made every copy deliver 2 to 6 percent more at the peaks.
 
 At ss_cold the generators run into the rail at mid-scale on the side that
 carries only standby current, which is harmless there but leaves no headroom.
+
+## Gaps measured by the first whole run
+
+- The untrimmed DC load current reaches 2.26 uA (tt, sample 1 of 20) against
+  the plan's 1.1 uA at 3 sigma, so the follower's offset is larger than
+  budgeted. The trim still ends within 127 nA of zero, because the DAC spans
+  4 uA.
+- With the load centre returned, the ZN pin keeps up to 1.55 uA of DC current
+  after trim (ss_cold), because the trim at X nulls I_ZP alone. This is the
+  returned_zn_dc row, open until a Z- trim exists.
+- Output current noise is 30 to 34 pA/rtHz against the 20 pA/rtHz stretch
+  goal.
