@@ -2,9 +2,10 @@
 .include ../cells/giant_balance_core.spice
 .include harness.inc
 .param vdd=1.8
+.param freq=10k
 
 * input, 0.4 V peak at 10 kHz
-vy y_source 0 dc {vdd/2} sin({vdd/2} 0.4 10k)
+vy y_source 0 dc {vdd/2} sin({vdd/2} 0.4 {freq})
 ry y_source y 1k
 
 * the reference pin carries I_X alone, so its ammeter reads it
@@ -34,12 +35,7 @@ rbody body body_return 1m
 vbody_meter body_return vmid_bus 0
 
 * quadrature products for the fundamental
-bsin_x sin_x 0 v = {-i(vx_meter) * sin(2 * pi * 10k * time)}
-bcos_x cos_x 0 v = {-i(vx_meter) * cos(2 * pi * 10k * time)}
-bsin_p sin_p 0 v = {i(vzp_meter) * sin(2 * pi * 10k * time)}
-bcos_p cos_p 0 v = {i(vzp_meter) * cos(2 * pi * 10k * time)}
-bsin_n sin_n 0 v = {i(vzn_meter) * sin(2 * pi * 10k * time)}
-bcos_n cos_n 0 v = {i(vzn_meter) * cos(2 * pi * 10k * time)}
+.include measure/quadrature.inc
 
 .include measure/loop_gain.inc
 .include measure/fundamental.inc

@@ -21,12 +21,7 @@ rload_n load_n centre 2k
 vcentre_meter centre vmid_bus 0
 
 * quadrature products for the fundamental
-bsin_x sin_x 0 v = {-i(vx_meter) * sin(2 * pi * freq * time)}
-bcos_x cos_x 0 v = {-i(vx_meter) * cos(2 * pi * freq * time)}
-bsin_p sin_p 0 v = {i(vzp_meter) * sin(2 * pi * freq * time)}
-bcos_p cos_p 0 v = {i(vzp_meter) * cos(2 * pi * freq * time)}
-bsin_n sin_n 0 v = {i(vzn_meter) * sin(2 * pi * freq * time)}
-bcos_n cos_n 0 v = {i(vzn_meter) * cos(2 * pi * freq * time)}
+.include measure/quadrature.inc
 
 .include measure/fundamental.inc
 .control

@@ -5,18 +5,15 @@
 * expect balance_pct 2.01 2.03
 * Z+ is 0.98 of X leading by 1 degree, Z- is -0.99 of X, so the balance is
 * |0.98 at 1 degree - 0.99| / 0.98 = 2.02 percent.
-vx x 0 0
-vp p 0 0
-vn n 0 0
-bx 0 x i = {100u * sin(2 * pi * 100k * time)}
+* I_X leaves through its ammeter, as at the core's vmid pin
+vx_meter x 0 0
+vzp_meter p 0 0
+vzn_meter n 0 0
+bx x 0 i = {100u * sin(2 * pi * 100k * time)}
 bp 0 p i = {0.98 * 100u * sin(2 * pi * 100k * time + pi / 180)}
 bn 0 n i = {-0.99 * 100u * sin(2 * pi * 100k * time)}
-bsin_x sin_x 0 v = {i(vx) * sin(2 * pi * 100k * time)}
-bcos_x cos_x 0 v = {i(vx) * cos(2 * pi * 100k * time)}
-bsin_p sin_p 0 v = {i(vp) * sin(2 * pi * 100k * time)}
-bcos_p cos_p 0 v = {i(vp) * cos(2 * pi * 100k * time)}
-bsin_n sin_n 0 v = {i(vn) * sin(2 * pi * 100k * time)}
-bcos_n cos_n 0 v = {i(vn) * cos(2 * pi * 100k * time)}
+.param freq=100k
+.include ../../benches/measure/quadrature.inc
 .include ../../benches/measure/fundamental.inc
 .control
 tran 10n 40u 0 20n

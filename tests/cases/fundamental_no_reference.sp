@@ -1,13 +1,13 @@
 * in-phase ratio against a reference that carries no current must fail
 * expect_failure zp_ratio
-vx x 0 0
+vx_meter x 0 0
 rx x 0 1k
-vp p 0 0
+vzn_meter n 0 0
+rn n 0 1k
+vzp_meter p 0 0
 bp 0 p i = {100u * sin(2 * pi * 100k * time)}
-bsin_x sin_x 0 v = {i(vx) * sin(2 * pi * 100k * time)}
-bcos_x cos_x 0 v = {i(vx) * cos(2 * pi * 100k * time)}
-bsin_p sin_p 0 v = {i(vp) * sin(2 * pi * 100k * time)}
-bcos_p cos_p 0 v = {i(vp) * cos(2 * pi * 100k * time)}
+.param freq=100k
+.include ../../benches/measure/quadrature.inc
 .include ../../benches/measure/fundamental.inc
 .control
 tran 10n 40u 0 20n

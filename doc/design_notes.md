@@ -111,6 +111,9 @@ carries only standby current, which is harmless there but leaves no headroom.
 
 ## Gaps measured by the first whole run
 
+These figures come from `signoff run` in `.ci/run` on a clean clone of
+28ee6ba, on the schematic netlists.
+
 - The untrimmed DC load current reaches 2.26 uA (tt, sample 1 of 20) against
   the plan's 1.1 uA at 3 sigma, so the follower's offset is larger than
   budgeted. The trim still ends within 127 nA of zero, because the DAC spans
