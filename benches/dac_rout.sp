@@ -14,13 +14,14 @@
 * supply and bias
 vsupply vdd 0 {vdd}
 ireference vdd ibias 10u
-xbias vdd 0 ibias ib_follower ib_xbuffer ib_zmirror ib_cmloop ib_dac bias
+xbias vdd 0 ibias ib_follower ib_xbuffer ib_zmirror ib_cmloop ib_dac ib_zdac bias
 
 * stand-in loads for the other bias outputs
 xload_follower ib_follower ib_follower vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_xbuffer ib_xbuffer ib_xbuffer vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_zmirror ib_zmirror ib_zmirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_cmloop ib_cmloop ib_cmloop vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_zdac ib_zdac ib_zdac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * trim code through 1 kOhm
 vcode0 code0 0 {vdd*bit0}

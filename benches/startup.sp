@@ -10,13 +10,19 @@ ibench vdd ibias 10u
 vreference vmid_source 0 pwl(0 0 1u 0 11u {vdd/2})
 rreference vmid_source vmid_bus 10
 
-* trim code 32 through the pin resistance
+* trim codes 32 through the pin resistance
 rtrim0 vss trim0 1k
 rtrim1 vss trim1 1k
 rtrim2 vss trim2 1k
 rtrim3 vss trim3 1k
 rtrim4 vss trim4 1k
 rtrim5 vdd trim5 1k
+rztrim0 vss ztrim0 1k
+rztrim1 vss ztrim1 1k
+rztrim2 vss ztrim2 1k
+rztrim3 vss ztrim3 1k
+rztrim4 vss ztrim4 1k
+rztrim5 vdd ztrim5 1k
 
 * Y sits 0.2 V off VMID, so a dead X loop shows as |V_X - V_Y|
 vy_mid y_base 0 pwl(0 0 1u 0 11u {vdd/2})
@@ -25,7 +31,8 @@ ry y_source y 1k
 
 * the reference pin carries I_X alone, so its ammeter reads it
 vx_meter vmid_bus vmid_pin 0
-xdut vdd vss vmid_pin ibias y x zp zn trim0 trim1 trim2 trim3 trim4 trim5 giant_balance
+xdut vdd vss vmid_pin ibias y x zp zn trim0 trim1 trim2 trim3 trim4 trim5
++ ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 giant_balance
 
 * floating load in two halves for its midpoint
 vload zp load_p 0

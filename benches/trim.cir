@@ -7,7 +7,8 @@ rreference vmid_source vmid_bus 10
 vy y_source 0 {vdd/2}
 ry y_source y 1k
 
-xdut vdd vss vmid_bus ibias y x zp zn trim0 trim1 trim2 trim3 trim4 trim5 giant_balance
+xdut vdd vss vmid_bus ibias y x zp zn trim0 trim1 trim2 trim3 trim4 trim5
++ ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 giant_balance
 
 * load with pin ammeters, floating until its centre is returned
 vload zp load_p 0

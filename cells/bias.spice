@@ -1,5 +1,5 @@
 * bias
-.subckt bias vdd vss ibias ib_follower ib_xbuffer ib_zmirror ib_cmloop ib_dac
+.subckt bias vdd vss ibias ib_follower ib_xbuffer ib_zmirror ib_cmloop ib_dac ib_zdac
 
 * ibias diode, 10 uA
 * The resistor lifts the cascode gate 0.17 V above the mirror gate, so every source unit
@@ -52,6 +52,12 @@ xdac_cascode_u0 ib_dac ibias dac_tail_u0 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=
 xdac_source_u0 dac_tail_u0 gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdac_cascode_u1 ib_dac ibias dac_tail_u1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdac_source_u1 dac_tail_u1 gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Z- trim dac, 5 uA
+xzdac_cascode_u0 ib_zdac ibias zdac_tail_u0 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xzdac_source_u0 zdac_tail_u0 gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xzdac_cascode_u1 ib_zdac ibias zdac_tail_u1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xzdac_source_u1 zdac_tail_u1 gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * estimated wire loads, dropped when drawn
 cwire_gate gate vss 30f

@@ -1,10 +1,10 @@
 * giant_balance core with loop breaks
 
 .subckt giant_balance_core vdd vss vmid ibias y x x_sense zp zn cm_drive cm_gate
-+ trim0 trim1 trim2 trim3 trim4 trim5
++ trim0 trim1 trim2 trim3 trim4 trim5 ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5
 
 * block currents
-xbias vdd vss ibias ib_follower ib_xbuffer ib_zmirror ib_cmloop ib_dac bias
+xbias vdd vss ibias ib_follower ib_xbuffer ib_zmirror ib_cmloop ib_dac ib_zdac bias
 
 * X loop
 xfollower vdd vss y x_sense drive ib_follower follower
@@ -17,8 +17,9 @@ xrx x vmid vss sky130_fd_pr__res_high_po w=1.41 l=16.2
 xzmirror vdd vss feed_p feed_n zn cm_gate ib_zmirror z_mirror
 xcmloop vdd vss vmid zp zn cm_drive ib_cmloop cm_loop
 
-* offset trim
+* offset trims at X and at ZN
 xdac vdd vss x trim0 trim1 trim2 trim3 trim4 trim5 ib_dac trim_dac
+xzdac vdd vss zn ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 ib_zdac trim_dac
 
 * estimated wire loads, dropped when drawn
 cwire_drive drive vss 20f
