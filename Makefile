@@ -1,11 +1,15 @@
 # giant_balance build and checks
 
 CONFIG := signoff/giant_balance.toml
+CONFIGS := signoff/follower.toml signoff/x_buffer.toml signoff/z_mirror.toml $(CONFIG)
 COSIM := build/cosim/trim_sar_cosim.so
+DRAWN := follower x_buffer z_mirror
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim signoff test crossings clean
+.PHONY: all cosim layout plots signoff test crossings trim-yield clean
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM)
 
@@ -17,17 +21,33 @@ $(COSIM): rtl/trim_sar_cosim.sv rtl/trim_sar.sv
 	cd build/cosim && ngspice vlnggen -- --top-module trim_sar_cosim trim_sar_cosim.v
 	test -f $@
 
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	$(MAGIC) $< < /dev/null
+	test -f $@
+
+plots: layout
+	$(PYTHON_EXE) doc/plot_layout.py $(DRAWN)
+
+# Every configuration runs, and any that fails fails the target.
 signoff: all
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: all
 	bash tests/run
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Crossings are recorded whether they pass or not.
 crossings: all
 	-signoff run crossings/crossings.toml --out build/crossings
 	python3 doc/results.py crossings/crossings.toml build/crossings/spec "make crossings, $$(date -u +%Y-%m-%d)" doc/crossings.md
+
+# The yield run is recorded whether it passes or not.
+trim-yield: all
+	-signoff sim $(CONFIG) trim --corner tt --samples 200 --out build/trim_yield
+	python3 doc/trim_yield.py build/trim_yield "make trim-yield, $$(date -u +%Y-%m-%d)" doc/trim_yield.md
 
 clean:
 	rm -rf build

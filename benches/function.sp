@@ -17,8 +17,8 @@ rload load_p zn 4k
 
 .control
 save i(vload)
-tran 50n 250u 0 100n
-meas tran load_pp pp i(vload) from=150u to=250u
+tran 50n 150u 0 100n
+meas tran load_pp pp i(vload) from=50u to=150u
 let iload_ua = load_pp / 2 * 1e6
 print iload_ua
 .endc

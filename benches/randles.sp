@@ -43,13 +43,13 @@ vbody_meter body_return vmid_bus 0
 save v(sin_x) v(cos_x) v(sin_p) v(cos_p) v(sin_n) v(cos_n) v(x) v(cm_drive) i(vx_probe) i(vcm_probe)
 
 * ratios on the returned body (tran1)
-tran 50n 300u 0 100n
-meas tran sx integ v(sin_x) from=100u to=300u
-meas tran cx integ v(cos_x) from=100u to=300u
-meas tran sp integ v(sin_p) from=100u to=300u
-meas tran cp integ v(cos_p) from=100u to=300u
-meas tran sn integ v(sin_n) from=100u to=300u
-meas tran cn integ v(cos_n) from=100u to=300u
+tran 50n 150u 0 100n
+meas tran sx integ v(sin_x) from=50u to=150u
+meas tran cx integ v(cos_x) from=50u to=150u
+meas tran sp integ v(sin_p) from=50u to=150u
+meas tran cp integ v(cos_p) from=50u to=150u
+meas tran sn integ v(sin_n) from=50u to=150u
+meas tran cn integ v(cos_n) from=50u to=150u
 let zp_ratio = in_phase(sp, cp, sx, cx)
 let zn_ratio = -in_phase(sn, cn, sx, cx)
 print zp_ratio zn_ratio

@@ -27,19 +27,19 @@ vcentre_meter centre vmid_bus 0
 .include measure/fundamental.inc
 .control
 save v(sin_x) v(cos_x) v(sin_p) v(cos_p) v(sin_n) v(cos_n)
-tran 10n 40u 0 20n
-meas tran sx integ v(sin_x) from=20u to=40u
-meas tran cx integ v(cos_x) from=20u to=40u
-meas tran sp integ v(sin_p) from=20u to=40u
-meas tran cp integ v(cos_p) from=20u to=40u
-meas tran sn integ v(sin_n) from=20u to=40u
-meas tran cn integ v(cos_n) from=20u to=40u
+tran 10n 20u 0 20n
+meas tran sx integ v(sin_x) from=10u to=20u
+meas tran cx integ v(cos_x) from=10u to=20u
+meas tran sp integ v(sin_p) from=10u to=20u
+meas tran cp integ v(cos_p) from=10u to=20u
+meas tran sn integ v(sin_n) from=10u to=20u
+meas tran cn integ v(cos_n) from=10u to=20u
 
 * ratios from the in-phase parts, so a reversed output reads negative
 let zp_ratio = in_phase(sp, cp, sx, cx)
 let zn_ratio = -in_phase(sn, cn, sx, cx)
 let balance_pct = sum_share_pct(sp, cp, sn, cn)
-let ix_peak_ua = 2 * sqrt(sx * sx + cx * cx) / 20u * 1e6
+let ix_peak_ua = 2 * sqrt(sx * sx + cx * cx) / 10u * 1e6
 print zp_ratio zn_ratio balance_pct ix_peak_ua
 .endc
 .end

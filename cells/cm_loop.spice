@@ -13,6 +13,9 @@ xrn2 sn mid vss sky130_fd_pr__res_high_po w=0.35 l=128
 xcsp zp mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcsn zn mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
+* returned-load twin of the z_mirror pole capacitor
+xczp zp vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+
 * bias input, 2 units of 2.5 uA
 xpib1 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpib2 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -16,19 +16,21 @@ xkg gate_n sink_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48
 * nmos level-shift chain, 5 uA
 xsn chain_n ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdn2 chain_n chain_n diode_n vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdn1 diode_n diode_n vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdn1 diode_n diode_n vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pmos level-shift chain, 5 uA
 * The upper diode sits in its own well like the floating pmos, so the loop matches.
 xkp chain_p sink_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xdp1a diode_p diode_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdp1b diode_p diode_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdp1a diode_p diode_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.33 l=2 ad=1.5457 as=1.5457 pd=11.24 ps=11.24
+xdp1b diode_p diode_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.33 l=2 ad=1.5457 as=1.5457 pd=11.24 ps=11.24
 xdp2 chain_p chain_p diode_p diode_p sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * floating class-AB pair
 * Each chain runs its upper diode at the current density of the floating device (4 times the
 * width at 4 times the current) and its lower diode at that of an output unit, so the output
-* pair idles at 25 uA. Keep the two densities tied when resizing either side.
+* pair idles at 37.5 uA. Keep the two densities tied when resizing either side.
+* The idle current sets the X loop's second pole, and drive idles low enough that the
+* follower's output branch keeps its V_DS at ff, 85 C.
 xfp gate_n chain_p drive drive sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xfn drive chain_n gate_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -94,45 +96,30 @@ xcz_p zp cascode_p copy_zp_p vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 ad=34.8
 xcf_p feed_p cascode_p copy_feed_p vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * nmos output, Z+ copy and feed copy, 5 units each, 125 uA at 0.3 V in ss cold
-xno1 x gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xno2 x gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xno3 x gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xno4 x gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xno5 x gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnz1 copy_zp_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnz2 copy_zp_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnz3 copy_zp_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnz4 copy_zp_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnz5 copy_zp_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnf1 copy_feed_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnf2 copy_feed_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnf3 copy_feed_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnf4 copy_feed_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnf5 copy_feed_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xno1 x gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xno2 x gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xno3 x gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xno4 x gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xno5 x gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnz1 copy_zp_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnz2 copy_zp_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnz3 copy_zp_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnz4 copy_zp_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnz5 copy_zp_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnf1 copy_feed_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnf2 copy_feed_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnf3 copy_feed_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnf4 copy_feed_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnf5 copy_feed_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * nmos copy cascodes, 0.13 V across at 125 uA in ss cold
 xcz_n zp cascode_n copy_zp_n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xcf_n feed_n cascode_n copy_feed_n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * miller capacitor, 4.4 pF above the 2.3 pF to 3 pF gate load
-xcm x drive sky130_fd_pr__cap_mim_m3_1 w=47 l=47
-
-* estimated wire loads, dropped when drawn
-cw1 drive vss 30f
-cw2 gate_n vss 20f
-cw3 x vss 30f
-cw4 zp vss 20f
-cw5 feed_p vss 20f
-cw6 feed_n vss 20f
-cw7 chain_n vss 5f
-cw8 chain_p vss 5f
-cw9 copy_zp_p vss 10f
-cw10 copy_feed_p vss 10f
-cw11 copy_zp_n vss 10f
-cw12 copy_feed_n vss 10f
-cw13 cascode_p vss 10f
-cw14 cascode_n vss 10f
-cw15 replica_p vss 5f
-cw16 replica_n vss 5f
+* The 6 kOhm in series puts a left-half-plane zero near the second pole. A larger
+* capacitor would buy margin only by losing loop gain at 50 kHz in ss cold.
+xcm x miller sky130_fd_pr__cap_mim_m3_1 w=47 l=47
+xrz miller drive vss sky130_fd_pr__res_high_po w=1.41 l=24.4
 
 .ends x_buffer

@@ -34,22 +34,24 @@ xrbot1 vgp rb vss sky130_fd_pr__res_high_po w=0.35 l=128
 xrbot2 rb vss vss sky130_fd_pr__res_high_po w=0.35 l=128
 
 * NMOS mirror input, holds feed_p at the replica level
-* wide so feed_p moves little between 25 uA and 125 uA
+* feed_p still moves about 0.13 V over a full-scale cycle at tt, and the feed copy's
+* cascode in x_buffer keeps that off the copy's drain
 xpcg na vgp feed_p vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * wide cascode leaves 0.23 V across the reference at 125 uA
 xn3 na vbn ns1 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * NMOS mirror reference, 4 units, 125 uA with 0.23 V across at ss, -40 C
-xn1a ns1 na vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xn1b ns1 na vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xn1c ns1 na vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xn1d ns1 na vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* l=4 halves the Vth spread of l=2, which set the balance under mismatch
+xn1a ns1 na vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn1b ns1 na vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn1c ns1 na vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn1d ns1 na vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * NMOS mirror copy, 4 units
-xn2a ns2 na vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xn2b ns2 na vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xn2c ns2 na vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xn2d ns2 na vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xn2a ns2 na vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn2b ns2 na vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn2c ns2 na vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn2d ns2 na vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xn4 zn vbn ns2 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * PMOS mirror input, holds feed_n at the replica level
@@ -94,17 +96,7 @@ xnsk4 nsk cm_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 xnskc zn vbn nsk vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * common-mode pole
-* About 1 pF puts the common-mode crossover near 8 MHz with a floating load. It is kept
-* this small because a capacitor on zn alone lags I_ZN behind I_ZP on a returned load.
-xczn zn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-
-* estimated wire loads, dropped when drawn
-cwire_na na vss 20f
-cwire_pb pb vss 20f
-cwire_ns1 ns1 vss 10f
-cwire_ns2 ns2 vss 10f
-cwire_ps1 ps1 vss 10f
-cwire_ps2 ps2 vss 10f
-cwire_zn zn vss 20f
+* cm_loop holds an equal capacitor on zp, so both outputs lag alike on a returned load
+xczn zn vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
 .ends z_mirror

@@ -3,8 +3,8 @@
 `timescale 1ns/1ps
 
 module trim_sar_cosim (
-  input  logic [10:0] digital_in,
-  output logic [7:0]  digital_out
+  input  logic [17:0] digital_in,
+  output logic [13:0] digital_out
 );
 
   trim_sar sar (
@@ -12,11 +12,13 @@ module trim_sar_cosim (
     .rst_n    (digital_in[1]),
     .start    (digital_in[2]),
     .sign     (digital_in[3]),
-    .load     (digital_in[4]),
-    .code_in  (digital_in[10:5]),
+    .target   (digital_in[4]),
+    .load     (digital_in[5]),
+    .code_in  (digital_in[17:6]),
     .trim     (digital_out[5:0]),
-    .done     (digital_out[6]),
-    .at_limit (digital_out[7])
+    .ztrim    (digital_out[11:6]),
+    .done     (digital_out[12]),
+    .at_limit (digital_out[13])
   );
 
 endmodule
