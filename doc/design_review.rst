@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers with no part in it, who
 had only the requirements and the plan. Each finding below held for the plan
 and was fixed in it, or is still open. A second review of the plan added
-cases R2-1 to R2-3. The last column names the bench, row or run that covers
+cases R2-1 to R2-3, a review of the trim, verification and layout changes
+added DR19 to DR22, and a reading of the first circuit's netlists and
+waveforms at tt added R3-1 to R3-3. The last column names the bench, row or run that covers
 the finding. Figures are in the README.
 
 .. list-table::
@@ -23,8 +25,8 @@ the finding. Figures are in the README.
      - The transfer bench returns the load centre to VMID through a 0 V
        source and measures each pin. The randles bench returns its body node
        for the ratios.
-     - transfer and randles benches; planted fault
-       zn_mirror_unit_on_reference, which must fail zn_transfer
+     - transfer and randles benches; planted layout fault
+       z_mirror_copy_on_reference, which must fail z_mirror_error
    * - DR2
      - With the load returned, the common-mode loop cannot correct the
        mirrors at 100 kHz, so mirror error is imbalance.
@@ -138,10 +140,9 @@ the finding. Figures are in the README.
        I_ZN keeps the feed copy and mirror errors, so DC current flows into
        the ZN electrode while trimmed_dc passes.
      - serious
-     - Open. A second trim for Z- is needed. The trim bench now measures
-       each pin's DC current after trim on the returned load.
-     - rows returned_zp_dc and returned_zn_dc of the trim bench, listed in
-       signoff/pending while they miss
+     - A second DAC at ZN, searched on the returned load after the X search
+       on the floating load, on the same mismatch draw.
+     - rows returned_zp_dc and returned_zn_dc of the trim bench
    * - R2-2
      - A system that ties the tester clock off never loads the fused code if
        load is sampled on the clock.
@@ -156,3 +157,59 @@ the finding. Figures are in the README.
      - Y sits 0.2 V above and then below VMID during the ramp, and the load
        current must match I_X within 5 percent.
      - startup bench
+   * - DR19
+     - The ZN DAC drives more current out of the pin at a higher code, so a
+       Z- search whose sign is that of the current out of the pin runs to a
+       code limit.
+     - serious
+     - The tester's sign in the Z- search is 1 when the ZN pin's DC current
+       flows into the pin.
+     - trim bench figure zn_search_at_limit, and tests/logic/sar_power_up.sv,
+       which loads and holds both codes
+   * - DR20
+     - One 10-sample transfer run at ff_hot gave 1.05 percent worst balance,
+       2 of 10 samples over 1 percent, because nominal error and copy and
+       mirror mismatch were not budgeted together.
+     - serious
+     - Larger nmos units in the X buffer and the Z- mirror, and equal
+       common-mode pole capacitors on zp and zn. ss_cold still reads about
+       1.02 percent in one sample of ten (design notes, balance under
+       mismatch).
+     - rows zp_transfer_mismatch, zn_transfer_mismatch and balance_mismatch
+       at every corner
+   * - DR21
+     - Concerns the real-number model of the ZN DAC on a returned load.
+     - serious
+     - Not built yet. It comes with the model.
+     - none yet
+   * - DR22
+     - A larger Miller capacitor buys X loop margin only by losing loop gain
+       at 50 kHz at ss_cold.
+     - minor
+     - A series resistor of 6 kOhm with the Miller capacitor, and the output
+       standby raised to 37.5 uA, for at least 62 degrees at every corner
+       with the crossover above 2 MHz at ss_cold.
+     - rows x_loop_pm, x_loop_crossover and x_loop_gain_50k
+   * - R3-1
+     - The Z- mirror's input comment said feed_p moves little, but it moves
+       from 0.88 V to 1.01 V over a 10 kHz cycle at tt, and DR14's V_DS
+       matching rests on it.
+     - minor
+     - The comment now says how far feed_p moves. The feed copy's cascode,
+       whose gate follows X, keeps that movement off the copy's drain.
+     - rows randles_zn_compliance and zn_transfer
+   * - R3-2
+     - The follower's gain in place was 41.0 dB at ff_hot, because drive
+       idled 0.45 V below vdd and the output-side top source and cascode ran
+       out of V_DS.
+     - serious
+     - The output standby was raised to 37.5 uA, so drive idles 0.50 V below
+       vdd at ff_hot, and the top sources and cascodes keep 0.26 V and 0.24 V.
+     - row follower_gain of the follower configuration, at every corner
+   * - R3-3
+     - drive and gate_n idle 0.6 V from their rails, and their capacitance
+       sits inside the X loop.
+     - minor
+     - The drawn cells keep both nodes short, and the stability rows run on
+       the extracted netlists.
+     - rows x_loop_pm and x_loop_pm_randles on the extracted cells

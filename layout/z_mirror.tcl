@@ -1,0 +1,511 @@
+# z_mirror layout
+
+set out build/layout
+set xc 67.5
+
+# Snap to the 0.005 um grid
+proc um {v} { return [format %.3fum [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Drop a via1 with its metal1 along a strip (v) or a gate bar (h)
+proc via1 {x y {dir v}} {
+    if {$dir eq "v"} { set dx 0.13; set dy 0.16 } else { set dx 0.16; set dy 0.13 }
+    rect metal1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+proc via2 {x y} { rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] }
+proc via3 {x y} { rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] }
+
+# Stack vias from metal1 to metal3
+proc stack {x y {dir v}} {
+    via1 $x $y $dir
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via2 $x $y
+}
+
+proc track {y x1 x2} { rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}] }
+proc column {x y1 y2} { rect metal3 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}] }
+
+# Join two metal2 points with a metal3 column
+proc jumper {x y1 y2} {
+    column $x $y1 $y2
+    via2 $x $y1
+    via2 $x $y2
+}
+
+# Draw a tap strip with contacts along its length
+proc tap {kind x1 y1 x2 y2} {
+    if {$kind eq "n"} { set diff nsubdiff; set cont nsubdiffcont } else { set diff psubdiff; set cont psubdiffcont }
+    rect $diff $x1 $y1 $x2 $y2
+    if {($x2 - $x1) >= ($y2 - $y1)} {
+        set cy [expr {($y1 + $y2) / 2.0}]
+        rect $cont [expr {$x1 + 0.25}] [expr {$cy - 0.085}] [expr {$x2 - 0.25}] [expr {$cy + 0.085}]
+        rect locali [expr {$x1 + 0.17}] [expr {$cy - 0.085}] [expr {$x2 - 0.17}] [expr {$cy + 0.085}]
+        rect mcon [expr {$x1 + 0.25}] [expr {$cy - 0.085}] [expr {$x2 - 0.25}] [expr {$cy + 0.085}]
+    } else {
+        set cx [expr {($x1 + $x2) / 2.0}]
+        rect $cont [expr {$cx - 0.085}] [expr {$y1 + 0.25}] [expr {$cx + 0.085}] [expr {$y2 - 0.25}]
+        rect locali [expr {$cx - 0.085}] [expr {$y1 + 0.17}] [expr {$cx + 0.085}] [expr {$y2 - 0.17}]
+        rect mcon [expr {$cx - 0.085}] [expr {$y1 + 0.25}] [expr {$cx + 0.085}] [expr {$y2 - 0.25}]
+    }
+}
+
+# Measure one layer of a generated cell in um
+proc extent {cell layer} {
+    load $cell
+    box values -200000 -200000 200000 200000
+    select clear
+    select area $layer
+    set bb [select bbox]
+    select clear
+    return [lmap v $bb { expr {$v * 0.005} }]
+}
+
+# Generate a transistor with gate contacts on one side
+proc device {key type w l nf side} {
+    global dev
+    set top [expr {$side eq "top"}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf guard 0 \
+        topc $top botc [expr {1 - $top}]]
+    set diff [expr {[string match pfet* $type] ? "pdiff" : "ndiff"}]
+    lassign [extent $cell $diff] dl db dr dt
+    lassign [extent $cell polycont] pl pb pr pt
+    set dev($key) [list $cell $w $l $dl $db [expr {($pb + $pt) / 2.0 - $db}]]
+}
+
+# Place a device by the lower left corner of its diffusion
+proc place {name key x y} {
+    global dev inst
+    lassign $dev($key) cell w l dl db pad
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um [expr {$x - $dl}]] [um [expr {$y - $db}]]
+    set inst($name) [list $x $y $w $l $pad]
+}
+
+proc strip {name k} {
+    global inst
+    lassign $inst($name) x y w l
+    return [expr {$x + 0.145 + $k * ($l + 0.29)}]
+}
+
+proc finger {name k} {
+    global inst
+    lassign $inst($name) x y w l
+    return [expr {$x + 0.29 + $l / 2.0 + $k * ($l + 0.29)}]
+}
+
+proc pady {name} { global inst; lassign $inst($name) x y w l pad; return [expr {$y + $pad}] }
+proc bottom {name} { global inst; return [lindex $inst($name) 1] }
+proc top {name} { global inst; lassign $inst($name) x y w; return [expr {$y + $w}] }
+
+# Extend strips in metal1 to reach y
+proc reach {name ks y} {
+    set lo [expr {min($y - 0.2, [bottom $name])}]
+    set hi [expr {max($y + 0.2, [top $name])}]
+    foreach k $ks {
+        set x [strip $name $k]
+        rect metal1 [expr {$x - 0.115}] $lo [expr {$x + 0.115}] $hi
+    }
+}
+
+# Connect strips to a metal2 track at y
+proc link {name ks y} {
+    reach $name $ks $y
+    set xs {}
+    foreach k $ks {
+        set x [strip $name $k]
+        via1 $x $y
+        lappend xs $x
+    }
+    return $xs
+}
+
+# Run a metal2 track through every given x
+proc bus {y xs} {
+    track $y [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+}
+
+# Cover gate contacts k1 to k2 with a metal1 bar
+proc gates {name k1 k2} {
+    global inst
+    set half [expr {([lindex $inst($name) 3] - 0.04) / 2.0}]
+    set y [pady $name]
+    rect metal1 [expr {[finger $name $k1] - $half}] [expr {$y - 0.115}] [expr {[finger $name $k2] + $half}] [expr {$y + 0.115}]
+}
+
+# Tie the gate of finger k to the outer strip j
+proc tie {name k j} {
+    global inst
+    set half [expr {([lindex $inst($name) 3] - 0.04) / 2.0}]
+    set y [pady $name]
+    set xs [strip $name $j]
+    set xg [finger $name $k]
+    rect metal1 [expr {min($xs - 0.115, $xg - $half)}] [expr {$y - 0.115}] [expr {max($xs + 0.115, $xg + $half)}] [expr {$y + 0.115}]
+    reach $name [list $j] $y
+}
+
+puts "z_mirror: generating devices"
+
+# Generate device cells
+device nm nfet_01v8_lvt 10 4 18 top
+device nc nfet_01v8_lvt 5 1 12 top
+device pm pfet_01v8_lvt 5 2 42 bottom
+device pc pfet_01v8_lvt 5 1 32 bottom
+device ncg nfet_01v8_lvt 5 0.5 4 bottom
+device nrep nfet_01v8_lvt 1 0.5 1 bottom
+device pcg pfet_01v8_lvt 10 0.5 5 bottom
+device prep pfet_01v8_lvt 2 0.5 1 bottom
+device nbd nfet_01v8_lvt 0.42 6 1 bottom
+device nb nfet_01v8_lvt 0.42 6 2 bottom
+device nsk nfet_01v8 2 2 6 bottom
+device nskc nfet_01v8_lvt 5 1 4 bottom
+device pbp pfet_01v8_lvt 1 4 1 top
+device pibc pfet_01v8_lvt 5 0.5 2 top
+device pib pfet_01v8_lvt 1 2 28 top
+device pstc pfet_01v8_lvt 5 0.5 4 top
+set rescell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 32 nx 16 guard 0]
+lassign [extent $rescell metal1] rl rb rr rt
+lassign [extent $rescell xhrpoly] hl hb hr ht
+set capcell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 15.5 l 15.5]
+lassign [extent $capcell mimcap] ml mb mr mt
+
+load z_mirror_build
+puts "z_mirror: placing rows"
+
+# Place rows, bottom up
+set yNM 2.0
+set yNC 13.0
+set yNS 20.0
+set yPS 34.4
+set yPC 36.5
+set yPM 42.5
+
+place NM nm [expr {$xc - 38.755}] $yNM
+place N3 nc [expr {$xc - 16.27}] $yNC
+place N4 nc [expr {$xc + 0.5}] $yNC
+place NBD1 nbd 55.0 $yNS
+place NB nb 62.18 $yNS
+place NBD2 nbd 75.65 $yNS
+place NSK nsk 85.0 $yNS
+place NSKC nskc 101.0 $yNS
+place PBP pbp 31.5 [expr {$yPS - 1}]
+place PIBC pibc 37.5 [expr {$yPS - 5}]
+place PIB pib 40.5 [expr {$yPS - 1}]
+place PSTC pstc 106.5 [expr {$yPS - 5}]
+place P7 pc [expr {$xc - 42.07}] $yPC
+place P8 pc [expr {$xc + 0.5}] $yPC
+place PM pm [expr {$xc - 48.235}] $yPM
+
+# Put the common-gate inputs and replicas at the free ends of the mirrors
+place PREP prep 22.3 1.9
+place PCG pcg 23.9 1.9
+place NREP nrep 19.4 36.5
+place NCG ncg 21.3 36.5
+
+# Place the resistor string and the capacitor
+set xres 8.225
+set yres 24.6
+box values 0 0 0 0
+getcell $rescell child 0 0 parent [um $xres] [um $yres]
+set rtop [expr {$yres + $rt}]
+set rbot [expr {$yres + $rb}]
+set rpadtop [expr {$yres + $ht + 0.4}]
+set rpadbot [expr {$yres + $hb - 0.4}]
+proc seg {k} { global xres rl; return [expr {$xres + $rl + 0.125 + $k * 0.83}] }
+
+set xcap 129.0
+set ycap 10.0
+box values 0 0 0 0
+getcell $capcell child 0 0 parent [um $xcap] [um $ycap]
+
+puts "z_mirror: taps and wells"
+
+# Draw rails and taps
+set width 138.0
+set height 49.7
+rect metal1 0 0 $width 1.0
+tap p 0.3 0.2 [expr {$width - 0.3}] 0.8
+rect metal1 0 48.5 $width 49.5
+tap n 17.6 48.7 117.4 49.3
+rect metal1 15.6 25.6 114.1 26.6
+tap p 15.6 25.8 114.1 26.4
+rect metal1 15.6 0 16.2 42.0
+tap p 15.6 0.2 16.2 41.8
+rect metal1 113.5 0 114.1 26.6
+tap p 113.5 0.2 114.1 26.4
+rect metal1 17.6 27.6 117.4 28.6
+tap n 25.6 27.8 117.4 28.4
+rect metal1 17.6 42.5 18.2 49.5
+tap n 17.6 42.7 18.2 49.3
+rect metal1 116.8 27.6 117.4 49.5
+tap n 116.8 27.8 117.4 49.3
+
+# Cut a substrate notch for xncg out of the main well
+rect nwell 25.25 27.6 117.6 49.5
+rect nwell 17.4 42.32 25.25 49.5
+
+# Tie the well island of xpcg up to the vdd band
+rect nwell 20.75 1.4 28.35 12.1
+tap n 21.0 1.9 21.6 11.9
+rect metal1 21.0 1.9 21.6 11.9
+stack 21.3 11.0
+stack 21.3 28.1
+column 21.3 11.0 28.1
+
+puts "z_mirror: nmos mirror"
+
+# Wire the nmos mirror, A B B A A B B A between dummy fingers
+set nsrc {0 18}
+set ns1 {}
+set ns2 {}
+foreach letter {A B B A A B B A} g {0 1 2 3 4 5 6 7} {
+    lappend nsrc [expr {1 + 2 * $g}] [expr {3 + 2 * $g}]
+    if {$letter eq "A"} { lappend ns1 [expr {2 + 2 * $g}] } else { lappend ns2 [expr {2 + 2 * $g}] }
+}
+reach NM [lsort -integer -unique $nsrc] 0.5
+tie NM 0 0
+tie NM 17 18
+gates NM 1 16
+bus 6.0 [link NM $ns1 6.0]
+bus 8.0 [link NM $ns2 8.0]
+set yna [pady NM]
+
+# Drop the reference cascode drains straight onto the na bar
+set outer {0 2 4 6 8 10 12}
+set inner {1 3 5 7 9 11}
+bus 14.5 [link N3 $outer 14.5]
+bus 14.5 [link N4 $outer 14.5]
+foreach k $inner {
+    set x [strip N3 $k]
+    rect metal1 [expr {$x - 0.115}] [expr {$yna - 0.115}] [expr {$x + 0.115}] [expr {$yNC + 0.2}]
+}
+set zn_nc [link N4 $inner 16.5]
+track 16.5 [expr {[lindex $zn_nc 0] - 0.2}] 118.7
+set yvbn [pady N3]
+rect metal1 [expr {[finger N3 0] - 0.48}] [expr {$yvbn - 0.115}] [expr {[finger N4 11] + 0.48}] [expr {$yvbn + 0.115}]
+jumper [expr {$xc - 8}] 6.0 14.5
+jumper [expr {$xc + 8}] 8.0 14.5
+
+puts "z_mirror: nmos mirror input"
+
+# Join the xpcg drains to the na bar over the dummy end
+set na [link PCG {1 3 5} $yna]
+via1 34.0 $yna h
+bus $yna [concat $na 34.0]
+bus 9.5 [concat [link PCG {0 2 4} 9.5] 0.2]
+
+# Feed vgp from the resistor string to xpcg and its replica
+set vgp [pady PCG]
+rect metal1 [expr {[finger PREP 0] - 0.23}] [expr {$vgp - 0.115}] [expr {[finger PCG 4] + 0.23}] [expr {$vgp + 0.115}]
+tie PREP 0 0
+via1 23.65 $vgp h
+set yvgp [expr {$rbot + 0.3}]
+via1 [seg 8] $yvgp
+track $yvgp [expr {[seg 8] - 0.2}] 19.65
+rect metal2 19.35 [expr {$vgp - 0.15}] 19.65 [expr {$yvgp + 0.15}]
+track $vgp 19.35 23.85
+
+# Run mref from the pmos replica up to the nmos replica
+via1 [strip PREP 1] 3.4
+track 3.4 20.135 [expr {[strip PREP 1] + 0.2}]
+via2 20.335 3.4
+stack [strip NREP 1] 37.0
+column 20.335 3.4 37.0
+
+puts "z_mirror: nmos small devices"
+
+# Wire the cascode bias pair and its dummies
+foreach d {NBD1 NBD2} {
+    tie $d 0 0
+    reach $d {0 1} 25.7
+}
+set vbn [pady NB]
+gates NB 0 1
+tie NB 0 0
+reach NB {1} 25.7
+reach NB {2} 21.5
+stack [strip NB 2] 21.5
+rect metal1 65.0 [expr {$yvbn - 0.115}] 66.0 $vbn
+
+# Wire the steering sink units between dummy fingers
+tie NSK 0 0
+tie NSK 5 6
+gates NSK 1 4
+reach NSK {0 1 3 5 6} 25.7
+stack 92.0 [pady NSK] h
+set nsk [link NSK {2 4} 21.0]
+set nsk [concat $nsk [link NSKC {0 2 4} 21.0]]
+bus 21.0 $nsk
+set zn_ns [link NSKC {1 3} 23.5]
+track 23.5 [expr {[lindex $zn_ns 0] - 0.2}] 118.7
+gates NSKC 0 3
+rect metal1 83.0 [expr {$yvbn - 0.115}] 104.0 [expr {$yvbn + 0.115}]
+rect metal1 103.5 [expr {$yvbn - 0.115}] 104.0 [pady NSKC]
+
+puts "z_mirror: pmos small devices"
+
+set ygp [pady PBP]
+set yvbp [pady P7]
+
+# Wire the cascode bias diode
+tie PBP 0 0
+reach PBP {1} 28.5
+rect metal1 32.5 [expr {$ygp + 0.115}] 35.0 [expr {$yvbp - 0.115}]
+
+# Wire the bias input cascode
+gates PIBC 0 1
+link PIBC {1} 33.9
+rect metal1 [expr {[finger PIBC 0] - 0.23}] [expr {$ygp + 0.115}] [expr {[finger PIBC 1] + 0.23}] [expr {$yvbp - 0.115}]
+set pib_x [link PIBC {0 2} 31.9]
+
+# Wire the bias mirror, S S R S R S C S R S R S S between dummy fingers
+set psrc {0 1 28}
+set pst {}
+set pib {}
+set g 0
+foreach letter {S S R S R S C S R S R S S} {
+    lappend psrc [expr {3 + 2 * $g}]
+    set d [expr {2 + 2 * $g}]
+    switch $letter {
+        S { lappend pst $d }
+        R { lappend pib $d }
+        C { set pbn $d }
+    }
+    incr g
+}
+tie PIB 0 0
+tie PIB 27 28
+gates PIB 1 26
+reach PIB $psrc 28.5
+set pst [link PIB $pst 32.7]
+bus 31.9 [concat $pib_x [link PIB $pib 31.9]]
+reach PIB [list $pbn] 31.1
+stack [strip PIB $pbn] 31.1
+stack [strip PIB $pbn] $vbn h
+column [strip PIB $pbn] $vbn 31.1
+
+# Route ib from the cascode drain to the bias gates and the left edge
+via1 [finger PIB 1] $ygp h
+rect metal2 [expr {[strip PIBC 1] - 0.15}] 33.75 [expr {[strip PIBC 1] + 0.15}] 35.6
+rect metal2 0 35.3 [expr {[finger PIB 1] + 0.15}] 35.6
+rect metal2 [expr {[finger PIB 1] - 0.15}] [expr {$ygp - 0.15}] [expr {[finger PIB 1] + 0.15}] 35.6
+
+# Wire the steering source cascode
+set pst [concat $pst [link PSTC {0 2 4} 32.7]]
+bus 32.7 $pst
+set zn_ps [link PSTC {1 3} 30.3]
+track 30.3 [expr {[lindex $zn_ps 0] - 0.2}] 118.7
+gates PSTC 0 3
+rect metal1 107.0 [expr {$ygp + 0.115}] 108.5 [expr {$yvbp - 0.115}]
+
+puts "z_mirror: pmos cascodes and mirror"
+
+# Raise the reference cascode drains straight onto the pb bar
+set ypb [pady PM]
+set outer {}
+set inner {}
+for {set k 0} {$k <= 32} {incr k} { if {$k % 2} { lappend inner $k } else { lappend outer $k } }
+bus 37.5 [link P7 $outer 37.5]
+bus 37.5 [link P8 $outer 37.5]
+foreach k $inner {
+    set x [strip P7 $k]
+    rect metal1 [expr {$x - 0.115}] [expr {$yPC + 4.8}] [expr {$x + 0.115}] [expr {$ypb + 0.115}]
+}
+set zn_pc [link P8 $inner 40.0]
+track 40.0 [expr {[lindex $zn_pc 0] - 0.2}] 118.7
+rect metal1 [expr {[finger P7 0] - 0.48}] [expr {$yvbp - 0.115}] [expr {[finger P8 31] + 0.48}] [expr {$yvbp + 0.115}]
+via1 [strip NB 2] $yvbp h
+rect metal2 [expr {[strip NB 2] - 0.2}] [expr {$yvbp - 0.2}] [expr {[strip NB 2] + 0.2}] [expr {$yvbp + 0.2}]
+jumper [strip NB 2] 21.5 $yvbp
+
+# Wire the pmos mirror, A B B A five times between dummy fingers
+set psrc {0 42}
+set ps1 {}
+set ps2 {}
+set g 0
+foreach letter [split [string repeat ABBA 5] ""] {
+    lappend psrc [expr {1 + 2 * $g}] [expr {3 + 2 * $g}]
+    if {$letter eq "A"} { lappend ps1 [expr {2 + 2 * $g}] } else { lappend ps2 [expr {2 + 2 * $g}] }
+    incr g
+}
+reach PM [lsort -integer -unique $psrc] 49.0
+tie PM 0 0
+tie PM 41 42
+gates PM 1 40
+bus 44.5 [link PM $ps1 44.5]
+bus 46.0 [link PM $ps2 46.0]
+jumper [expr {$xc - 20}] 37.5 44.5
+jumper [expr {$xc + 20}] 37.5 46.0
+
+puts "z_mirror: pmos mirror input"
+
+# Raise the xncg drains straight onto the pb bar
+foreach k {1 3} {
+    set x [strip NCG $k]
+    rect metal1 [expr {$x - 0.115}] [expr {$yPC + 4.8}] [expr {$x + 0.115}] [expr {$ypb + 0.115}]
+}
+bus 38.5 [concat [link NCG {0 2 4} 38.5] 0.2]
+
+# Feed vgn from the resistor string to xncg and its replica
+set vgn [pady NCG]
+rect metal1 18.64 [expr {$vgn - 0.115}] [expr {[finger NCG 3] + 0.23}] [expr {$vgn + 0.115}]
+tie NREP 0 0
+stack 18.8 $vgn h
+set yvgn [expr {$rtop - 0.3}]
+via1 [seg 7] $yvgn
+track $yvgn [expr {[seg 7] - 0.2}] 19.0
+jumper 18.8 $vgn $yvgn
+
+puts "z_mirror: zn, resistors and capacitor"
+
+# Collect zn in a column on the right
+column 118.5 $ycap [expr {$height - 0.2}]
+foreach y {16.5 23.5 30.3 40.0} { via2 118.5 $y }
+
+# Take the steering sink gate down to the bottom edge
+column 92.0 0.2 [pady NSK]
+
+# Chain the segments, vdd to vgn through rt and vgp to vss through rb
+for {set k 0} {$k < 15} {incr k} {
+    if {$k == 7} { continue }
+    set bottom [expr {($k < 8) ? ($k % 2 == 0) : ($k % 2 == 1)}]
+    if {$bottom} { set y1 $rbot; set y2 $rpadbot } else { set y1 $rpadtop; set y2 $rtop }
+    rect metal1 [expr {[seg $k] - 0.125}] $y1 [expr {[seg [expr {$k + 1}]] + 0.125}] $y2
+}
+rect metal1 [expr {[seg 0] - 0.125}] $rpadtop [expr {[seg 0] + 0.125}] 48.6
+rect metal1 [expr {[seg 15] - 0.125}] 0.9 [expr {[seg 15] + 0.125}] $rpadbot
+
+# Join the capacitor top plate to zn and its bottom plate to the vss rail
+rect metal4 118.3 [expr {$ycap - 1.0}] [expr {$xcap + $ml + 0.5}] [expr {$ycap + 1.0}]
+via3 118.5 $ycap
+rect metal3 [expr {$xcap - 7.0}] 0.2 [expr {$xcap + 7.0}] [expr {$ycap + $mb}]
+for {set x [expr {$xcap - 6.5}]} {$x <= $xcap + 6.6} {set x [expr {$x + 1.0}]} { stack $x 0.5 }
+
+puts "z_mirror: flattening and writing"
+
+# Flatten, label the ports and write out
+flatten z_mirror
+load z_mirror
+proc pin {name layer x1 y1 x2 y2 index} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make $index
+}
+pin vdd metal1 0 48.5 1.0 49.5 1
+pin vss metal1 0 0 1.0 1.0 2
+pin feed_p metal2 0 9.35 0.5 9.65 3
+pin feed_n metal2 0 38.35 0.5 38.65 4
+pin zn metal3 118.3 49.0 118.7 49.7 5
+pin cm_gate metal3 91.8 0 92.2 0.5 6
+pin ib metal2 0 35.3 0.5 35.6 7
+select top cell
+puts "z_mirror: [expr {[box width] * 0.005}] x [expr {[box height] * 0.005}] um"
+# Write the GDS first, because save renames the cell after its path.
+gds write $out/z_mirror.gds
+save $out/z_mirror.mag
+quit -noprompt

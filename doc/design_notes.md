@@ -123,3 +123,115 @@ These figures come from `signoff run` in `.ci/run` on a clean clone of
   returned_zn_dc row, open until a Z- trim exists.
 - Output current noise is 30 to 34 pA/rtHz against the 20 pA/rtHz stretch
   goal.
+
+## Closing corners and mismatch on the schematic
+
+Figures in this section come from `signoff sim` runs of one bench at one
+corner on the schematic netlists, named with each figure.
+
+### Output noise (output_noise, stretch)
+
+The first whole run gave 30.1 pA/rtHz at tt and 33.9 at ss_cold against 20. A
+per-device print of the noise bench (`print all` after `setplot noise1`) put
+18.6 pA/rtHz of the 29 on each device of the follower's nfet_01v8 mirror
+(xma, xmb at w=8 l=2), mostly flicker noise, against 4.1 and 3.0 for the input
+pairs and 2.3 for each top source.
+
+- Attempt 1: the mirror at w=12 l=6, the top sources, tail and bias units at
+  w=20 l=2, and the cascodes at w=40 l=2. The noise bench gave 16.7 pA/rtHz at
+  tt and 16.3 at ss_cold, but the mirror node's larger capacitance cost 6 to 7
+  degrees of X loop margin (tt 49.7, ff_hot 50.4, stability bench).
+- A w=8 l=4 mirror won back 3 degrees but read 20.7 pA/rtHz, and w=6 l=6 read
+  17.9 at tt. The w=12 l=6 mirror was kept, and the margin was found elsewhere
+  (below). With the final X buffer the noise bench reads 17.7 pA/rtHz at tt
+  and 17.1 at ss_cold.
+
+### X loop margin (x_loop_pm)
+
+With the quieter follower the margin fell to 49.7 degrees at tt and 50.4 at
+ff_hot. Extraction adds capacitance on drive and X, so the schematic target
+was 60 degrees at every corner, without a larger Miller capacitor, which would
+lose x_loop_gain_50k at ss_cold. Each row below is the stability bench at the
+corner named.
+
+| Change | tt | ff_hot | ss_cold |
+|---|---|---|---|
+| 4 kOhm in series with the Miller capacitor | 60.0 | 57.7 | |
+| and the follower mirror at w=8 l=4 | 62.8 | 60.1 | |
+| 4 kOhm, output standby 25 to 37.5 uA | 62.7 | 59.3 | |
+| 5 kOhm, standby 37.5 uA | 65.1 | 61.0 | 73.9 |
+| 6 kOhm, standby 37.5 uA (kept) | 67.3 | 62.7 | 76.7 |
+
+The series resistor puts a left-half-plane zero under the second pole, and the
+higher standby current lifts that pole, whose frequency is the output pair's
+g_m over the load on X. The kept design crosses over at 2.24 MHz at ss_cold,
+with 43.9 dB of loop gain at 50 kHz and a unity-gain spread of 1.38 there.
+The standby current raises quiescent power from 0.511 to 0.622 mW at tt
+(quiescent bench), and it lowers drive at ff_hot, so the follower's output
+branch keeps 0.26 V on its top sources and 0.24 V on its cascodes against
+0.17 V and 0.13 V of saturation voltage (operating point at ff_hot). In place
+the follower had 41.0 dB of gain at ff_hot because drive idled 0.45 V below
+vdd; it now idles 0.50 V below. Alone, the follower reads 68.8 dB at tt
+(follower_gain bench, schematic).
+
+### Balance under mismatch (balance_mismatch)
+
+The first circuit gave 1.05 percent worst at ff_hot. A study at ff_hot, with
+mult=1e6 (which scales only the mismatch term of the kit's models) on every
+group but one, gave in-phase contributions of 0.285 percent rms from the
+X buffer's nmos output and copy units, 0.142 from the Z- mirror's pmos,
+0.127 from its nmos and 0.086 from the X buffer's pmos units. Quadrature
+contributions were near zero.
+
+- Attempt 1: the X buffer's nmos units from w=3 l=2 to w=6 l=4 (and the lower
+  chain diode with them, to keep the current densities tied), and the
+  common-mode pole capacitor split between zn (z_mirror) and zp (cm_loop), so
+  both outputs lag alike on a returned load. ff_hot gave 0.88 percent worst
+  and tt 0.91 (transfer bench, 10 samples), but ss_cold gave 1.11 percent,
+  2 of 10 samples over, with a sigma of 0.82 percent on -I_ZN/I_X against
+  0.35 percent on I_ZP/I_X.
+- Attempt 2: the Z- mirror's nmos units from w=10 l=2 to w=20 l=4 gave 1.02
+  percent worst at ss_cold, 1 of 10 over (kept).
+- Attempt 3: the pmos units as well, to w=40 l=4, gave 1.06 percent. The
+  larger gate lags I_ZN and the quadrature error grew from 0.19 to 0.58
+  percent of I_ZP. The pmos units alone gave 1.11 percent.
+
+At ss_cold, removing the mismatch of one group at a time from the kept design
+(10 samples each) lowered the sigma of -I_ZN/I_X from 0.62 percent by about the
+same amount for each of the four groups (X buffer pmos, X buffer nmos, Z-
+mirror nmos, Z- mirror pmos), so no single group is left to enlarge. A larger
+gate area on the X buffer units loads drive and gate_n inside the X loop.
+
+### Trim settling and the search clock
+
+A 16 LSB step of the X code (32 to 48, the largest step of a search) on the
+floating load at ss_cold settles within 10 nA of its final DC load current in
+0.25 us, and a 16 LSB step of the Z- code on the returned load settles the ZN
+pin current within 10 nA in 0.065 us (a hand-run transient with the codes on
+voltage sources). The SAR is clocked at 0.5 us, twice the slower settling.
+Each DC reading opens 0.8 us after its code or load step and closes at 1 us,
+and 1.8 us after a supply step. A trim bench run takes about 60 s at tt on
+one core, against about 250 s before.
+
+### Trim range
+
+The first whole run found an untrimmed DC load current of 2.26 uA against the
+plan's 1.1 uA at 3 sigma. An operating-point study at tt (10 samples, mismatch
+left on one group at a time) gave these sigmas of the DC load current on a
+floating 4 kOhm load:
+
+| Group with mismatch | Sigma (nA) | Sigma of X - VMID (mV) |
+|---|---|---|
+| all | 634 | 1.71 |
+| follower input pairs | 410 | 1.65 |
+| follower top sources and tail | 275 | 1.11 |
+| follower nmos mirror | 109 | 0.44 |
+| follower cascodes | 19 | 0.08 |
+| X buffer | 570 | 0.37 |
+| Z- mirror | 12 | 0.002 |
+
+The plan counted only the follower's offset over R_X. The X buffer adds a term
+of its own: the loop holds X, but the Z+ copy's pmos and nmos groups each carry
+the standby current, and their mismatch flows into the load with X at VMID.
+With the standby raised to 37.5 uA that term is as large as the follower's.
+The 6-bit DAC spans +/-4 uA, so 3 sigma (1.9 uA at tt) stays inside it.
