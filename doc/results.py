@@ -6,8 +6,20 @@ import sys
 import tomllib
 from pathlib import Path
 
-START = "<!-- results: written by doc/results.py -->"
-END = "<!-- end of results -->"
+START = "<!-- results of {}: written by doc/results.py -->"
+END = "<!-- end of results of {} -->"
+
+
+def drawn_cells(config):
+    """Cells that the configuration or what it includes simulates from a layout."""
+    cells, files = [], [Path(config)]
+    while files:
+        settings = tomllib.loads(files.pop().read_text())
+        files += [Path(settings["include"])] if "include" in settings else []
+        if settings.get("library", {}).get("layout"):
+            cells += settings["library"].get("cells", [])
+        cells += [cell["name"] for cell in settings.get("cell", []) if cell.get("layout")]
+    return sorted(set(cells))
 
 
 def row_names(config):
@@ -28,8 +40,14 @@ def table(spec_folder, run_name, config):
         netlists = {}
         for entry in csv.DictReader(stream):
             netlists.setdefault(entry["row"], set()).add(entry["netlist"])
-    lines = [f"Figures from `{run_name}`. Every figure is simulated on the schematic netlists "
-             "with estimated wire loads, unless its Netlist column says otherwise.", "",
+    drawn = drawn_cells(config)
+    # signoff marks a run schematic unless every cell is drawn
+    labels = {"layout": "extracted", "schematic": "schematic"}
+    if drawn:
+        labels["schematic"] = "extracted " + ", ".join(drawn) + "; schematic rest"
+    lines = [f"Figures from `{run_name}`. The Netlist column says which netlists each figure was "
+             "simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics "
+             "for the cells not drawn yet.", "",
              "| Row | Limit | Worst | Unit | Where | Status | Netlist |", "|---|---|---|---|---|---|---|"]
     for row in rows[2:]:
         cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", row.strip().strip("|"))]
@@ -37,7 +55,7 @@ def table(spec_folder, run_name, config):
             raise SystemExit(f"unreadable row in table.md: {row}")
         about, limit, worst, unit, where, _, _, status = cells
         name = row_names(config).get(about.replace("\\|", "|"), "")
-        netlist = ", ".join(sorted(netlists.get(name, {"not measured"})))
+        netlist = ", ".join(sorted(labels.get(entry, entry) for entry in netlists.get(name, {"not measured"})))
         lines.append(f"| {about} | {limit} | {worst} | {unit} | {where} | {status} | {netlist} |")
     return "\n".join(lines)
 
@@ -46,12 +64,13 @@ def main():
     if len(sys.argv) != 5:
         raise SystemExit("usage: doc/results.py CONFIG SPEC_FOLDER RUN_NAME DOCUMENT")
     config, spec_folder, run_name, document = sys.argv[1], Path(sys.argv[2]), sys.argv[3], Path(sys.argv[4])
+    start, end = START.format(Path(config).stem), END.format(Path(config).stem)
     text = document.read_text()
-    if START not in text or END not in text:
-        raise SystemExit(f"{document} has no results markers")
+    if start not in text or end not in text:
+        raise SystemExit(f"{document} has no results markers for {Path(config).stem}")
     print(f"writing the results of {spec_folder} into {document}")
     body = table(spec_folder, run_name, config)
-    document.write_text(re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: f"{START}\n{body}\n{END}", text, flags=re.S))
+    document.write_text(re.sub(re.escape(start) + ".*?" + re.escape(end), lambda _: f"{start}\n{body}\n{end}", text, flags=re.S))
 
 
 if __name__ == "__main__":

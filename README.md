@@ -7,7 +7,8 @@ it into I_X. ZP delivers I_X and ZN delivers -I_X, 100 uA peak for Y = VMID
 +/- 0.4 V, from 1.62 V to 1.98 V and -40 C to 85 C. A 6-bit current DAC at X,
 set by a successive-approximation register from a tester's sign of the DC load
 current, holds the DC electrode current near zero without a coupling
-capacitor.
+capacitor. A second DAC at ZN, searched with the load centre returned to VMID,
+nulls the DC current of the ZN pin as well.
 
 ```
              +-----------+ drive  +--------------------+ zp -------------+
@@ -16,6 +17,7 @@ capacitor.
              +-----------+        +--------------------+----+          | |
                                       | x                   v          | |
   trim0..5 --> [trim_dac] ----------> x -- R_X -- vmid  [z_mirror] ----|-+-- zn
+  ztrim0..5 -> [trim_dac] ------------------------------------------------+
                                                             ^ cm_gate  |
   ibias ----> [bias] -> block currents          [cm_loop] <-+- sense --+
 ```
@@ -32,15 +34,48 @@ cm_drive/cm_gate. `giant_balance` joins each pair.
 | y | input | Drive voltage, VMID +/- 0.4 V |
 | x | inout | X terminal, up to 10 pF |
 | zp, zn | output | I_ZP = I_X and I_ZN = -I_X |
-| trim0 to trim5 | input | Trim code, offset binary, trim0 the LSB. Code 32 is the middle |
+| trim0 to trim5 | input | X trim code, offset binary, trim0 the LSB. Code 32 is the middle |
+| ztrim0 to ztrim5 | input | Z- trim code at ZN, offset binary, ztrim0 the LSB. Code 32 is the middle |
 
-The trim register `rtl/trim_sar.sv` resets to code 32, runs a search on
-`start` with one bit a clock, and takes a stored code on `load`. While load is
-held, the code on `code_in` drives the DAC with no clock edge needed.
+The trim register `rtl/trim_sar.sv` resets both codes to 32. On `start` it
+searches the code that `target` selects (0 for X, 1 for Z-) with one bit a
+clock, while the other code holds. `code_in` carries both stored codes (bits 5
+to 0 for X, 11 to 6 for Z-), and while `load` is held they drive both DACs
+with no clock edge needed. The production order is the X search on the
+floating load, then the Z- search with the load centre returned to VMID.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk, rst_n | input | Search clock, asynchronous reset to code 32 on both DACs |
+| start | input | Starts a search of the selected code |
+| target | input | 0 searches trim, 1 searches ztrim |
+| sign | input | Tester's comparator. X search: 1 while the DC load current flows from ZP to ZN. Z- search: 1 while the ZN pin's DC current flows into the pin |
+| load, code_in[11:0] | input | Stored codes, applied while load is high and kept by a clock edge |
+| trim[5:0], ztrim[5:0] | output | DAC codes |
+| done, at_limit | output | Search finished, and finished at code 0 or 63 |
+
+## Layout
+
+`follower`, `x_buffer` and `z_mirror` are drawn in Magic by one script a cell
+in `layout/`, from the PDK's device generators. Input pairs and every mirror
+are common-centroid with dummies. `make layout` writes the GDS to
+`build/layout/`, and the sign-off extracts it and simulates the extracted
+netlist in every bench. The bias, common-mode loop and trim DAC are still
+simulated as schematics.
+
+| Cell | Size (um) |
+|---|---|
+| follower | 108.3 x 55.1 |
+| x_buffer | 156.0 x 102.8 |
+| z_mirror | 138.0 x 49.7 |
+
+![follower](doc/layout_follower.png)
+![x_buffer](doc/layout_x_buffer.png)
+![z_mirror](doc/layout_z_mirror.png)
 
 ## Results
 
-<!-- results: written by doc/results.py -->
+<!-- results of giant_balance: written by doc/results.py -->
 Figures from `signoff run signoff/giant_balance.toml in .ci/run on a clean clone of 28ee6ba, 2026-12-24`. Every figure is simulated on the schematic netlists with estimated wire loads, unless its Netlist column says otherwise.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
@@ -79,7 +114,19 @@ Figures from `signoff run signoff/giant_balance.toml in .ci/run on a clean clone
 | Untrimmed DC load current repeated after the drift runs, less the first reading | at most 1 | 0 | nA | tt temp=27 vdd=1.8 sample 1 | met on the schematic | schematic |
 | \|DC current of the ZP pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 161.79 | nA | ff_hot temp=27 vdd=1.8 sample 1 | met on the schematic | schematic |
 | \|DC current of the ZN pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 1552 | nA | ss_cold temp=27 vdd=1.8 sample 1 | missed on the schematic | schematic |
-<!-- end of results -->
+<!-- end of results of giant_balance -->
+
+Each drawn cell has a configuration of its own, whose block bench runs on the
+extracted cell alone at the same three corners.
+
+<!-- results of follower: written by doc/results.py -->
+<!-- end of results of follower -->
+
+<!-- results of x_buffer: written by doc/results.py -->
+<!-- end of results of x_buffer -->
+
+<!-- results of z_mirror: written by doc/results.py -->
+<!-- end of results of z_mirror -->
 
 The open items, with their reasons, are in `signoff/pending`. The design
 review is in `doc/design_review.rst`, and the failures met while designing in
@@ -90,19 +137,22 @@ review is in `doc/design_review.rst`, and the failures met while designing in
 The project needs the sign-off command `signoff`, installed on this machine,
 which runs the benches at every corner and holds each figure to the
 specification. Only its last line SIGNOFF PASS means signed off. It also needs
-ngspice 45 with XSPICE and d_cosim, Verilator, Python 3.11 or later, and the
-SKY130 PDK under `$PDK_ROOT`.
+ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, Python
+3.11 or later, and the SKY130 PDK under `$PDK_ROOT`. `make plots` needs the
+klayout Python module (`$PYTHON_EXE`).
 
 Two commands cover the work:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | Builds the SAR library for d_cosim and runs `signoff run signoff/giant_balance.toml` |
+| `make layout` | Draws the three cells into `build/layout/` with Magic |
+| `make signoff` | Builds the SAR library for d_cosim and the layouts, and runs `signoff run` on every configuration in `signoff/` |
 | `make test` | Builds, runs the project's own tests (`tests/run`), then the sign-off |
+| `make plots` | Redraws the layout pictures in `doc/` |
+| `make trim-yield` | Runs the trim bench on 200 mismatch samples at tt and records it in `doc/trim_yield.md` |
+| `make crossings` | Runs the short benches and the trim at the crossings, recorded in `doc/crossings.md` |
 
 While designing, run one bench at one corner, for example
 `signoff sim signoff/giant_balance.toml transfer --corner tt`. After a full
-run, `doc/results.py signoff/giant_balance.toml build/signoff/giant_balance/spec "RUN" README.md`
-rewrites the results table above. `make crossings` runs the short benches at
-the crossings of process, supply, temperature and resistor corners, outside
-CI, and records them in `doc/crossings.md`.
+run, `doc/results.py signoff/NAME.toml build/signoff/NAME/spec "RUN" README.md`
+rewrites the results table of that configuration above.

@@ -4,11 +4,12 @@ The short benches are run once, outside CI, where the specification's ranges
 cross: slow transistors cold at 1.62 V with resistors low (the largest current
 in the least headroom), fast transistors hot at 1.62 V, and fast or slow
 transistors hot with resistors high (the smallest current). The limits are the
-specification's. `make crossings` reruns them and rewrites the table. The
-distortion, Randles, trim, quiescent and noise benches are not run at the
-crossings.
+specification's. `make crossings` reruns them and rewrites the table. The trim
+bench runs on 5 mismatch samples at each crossing, at the production trim
+condition of 27 C and 1.8 V. The distortion, Randles, quiescent and noise
+benches are not run at the crossings.
 
-<!-- results: written by doc/results.py -->
+<!-- results of crossings: written by doc/results.py -->
 Figures from `make crossings, 2026-12-24`. Every figure is simulated on the schematic netlists with estimated wire loads, unless its Netlist column says otherwise.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
@@ -21,4 +22,4 @@ Figures from `make crossings, 2026-12-24`. Every figure is simulated on the sche
 | Common-mode loop phase margin, 0 and 5 pF on each output | at least 50 | 55.004 | deg | ss_cold_res_low | met on the schematic | schematic |
 | Settling after a supply ramp | at most 50 | 10.086 | us | ff_hot_res_high | met on the schematic | schematic |
 | Least DAC output resistance at X | at least 4 | 12.141 | MOhm | ff_hot_low_supply | met on the schematic | schematic |
-<!-- end of results -->
+<!-- end of results of crossings -->
