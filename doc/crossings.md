@@ -10,16 +10,20 @@ condition of 27 C and 1.8 V. The distortion, Randles, quiescent and noise
 benches are not run at the crossings.
 
 <!-- results of crossings: written by doc/results.py -->
-Figures from `make crossings, 2026-12-24`. Every figure is simulated on the schematic netlists with estimated wire loads, unless its Netlist column says otherwise.
+Figures from `make crossings, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
-| Load current amplitude, 10 kHz, 0.4 V peak input | at least 80, at most 125 | 83.558 | uA | ff_hot_res_high | met on the schematic | schematic |
-| I_Z+/I_X at 100 kHz, load centre returned to VMID | at least 0.97, at most 1.03 | 0.98959 |  | ff_hot_low_supply | met on the schematic | schematic |
-| -I_Z-/I_X at 100 kHz, load centre returned to VMID | at least 0.97, at most 1.03 | 0.98895 |  | ss_cold_res_low | met on the schematic | schematic |
-| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz | at most 1 | 0.50917 | % | ff_hot_res_high | met on the schematic | schematic |
-| X loop phase margin, 10 pF on X, three input levels | at least 55 | 58.641 | deg | ff_hot_res_high | met on the schematic | schematic |
-| Common-mode loop phase margin, 0 and 5 pF on each output | at least 50 | 55.004 | deg | ss_cold_res_low | met on the schematic | schematic |
-| Settling after a supply ramp | at most 50 | 10.086 | us | ff_hot_res_high | met on the schematic | schematic |
-| Least DAC output resistance at X | at least 4 | 12.141 | MOhm | ff_hot_low_supply | met on the schematic | schematic |
+| Load current amplitude, 10 kHz, 0.4 V peak input | at least 80, at most 125 | 83.798 | uA | ff_hot_res_high | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| I_Z+/I_X at 100 kHz, load centre returned to VMID | at least 0.97, at most 1.03 | 0.98885 |  | ff_hot_low_supply | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| -I_Z-/I_X at 100 kHz, load centre returned to VMID | at least 0.97, at most 1.03 | 0.98794 |  | ss_cold_res_low | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz | at most 1 | 0.68066 | % | ff_hot_res_high | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| X loop phase margin, 10 pF on X, three input levels | at least 55 | 62.732 | deg | ff_hot_low_supply | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Common-mode loop phase margin, 0 and 5 pF on each output | at least 50 | 57.829 | deg | ss_cold_res_low | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Settling after a supply ramp | at most 50 | 10.099 | us | ff_hot_res_high | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Least DAC output resistance at X | at least 4 | 12.141 | MOhm | ff_hot_low_supply | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| \|DC load current\| after trim, Y at VMID | at most 500 | 161.28 | nA | ss_cold_res_low temp=27 vdd=1.8 sample 5 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| \|DC current of the ZP pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 166.85 | nA | ss_cold_res_low temp=27 vdd=1.8 sample 5 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| \|DC current of the ZN pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 113.52 | nA | ss_cold_res_low temp=27 vdd=1.8 sample 4 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Z- searches that end at a code limit | at most 0 | 0 |  | ss_cold_res_low temp=27 vdd=1.8 sample 1 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
 <!-- end of results of crossings -->
