@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out cells/trim_dac.spice, a regular netlist of repeated unit cells."""
+"""Type out cells/trim_dac.spice, one line for each group of equal unit cells."""
 import sys
 
 P_SOURCE = (2.0, 8.0)
@@ -20,12 +20,14 @@ RESISTOR_N = (0.35, 170.0)
 lines = []
 
 
-def mos(name, drain, gate, source, bulk, model, size):
+def mos(name, drain, gate, source, bulk, model, size, units=1):
     w, l = size
     area = w * 0.29
     perimeter = 2 * (w + 0.29)
+    # m repeats the unit, and mult scales its mismatch as that of m separate units summed
+    group = f" m={units} mult={units}" if units > 1 else ""
     lines.append(f"x{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{model} w={w:g} l={l:g} "
-                 f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+                 f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}{group}")
 
 
 def resistor(name, top, bottom, size):
@@ -44,23 +46,19 @@ def build():
     lines.append("* 0.2 V below the mirror gate, so each unit keeps 0.2 V of V_SD and its cascode keeps")
     lines.append("* 0.2 V at x = 1.21 V and 1.62 V. Cascodes are w=0.5 l=2 lvt in weak inversion.")
     resistor("res_pcas", "pgate", "ib", RESISTOR_P)
-    for u in range(REFERENCE_UNITS):
-        mos(f"ref_source_u{u}", "ref_tail", "pgate", "vdd", "vdd", "pfet_01v8_lvt", P_SOURCE)
+    mos("ref_source", "ref_tail", "pgate", "vdd", "vdd", "pfet_01v8_lvt", P_SOURCE, REFERENCE_UNITS)
     lines.append("* long device supplies the last 0.37 unit of 5 uA / 127 nA")
     mos("ref_source_fraction", "ref_tail", "pgate", "vdd", "vdd", "pfet_01v8_lvt", P_FRACTION)
-    for u in range(REFERENCE_UNITS):
-        mos(f"ref_cascode_u{u}", "pgate", "ib", "ref_tail", "vdd", "pfet_01v8_lvt", P_CASCODE)
+    mos("ref_cascode", "pgate", "ib", "ref_tail", "vdd", "pfet_01v8_lvt", P_CASCODE, REFERENCE_UNITS)
     lines.append("")
 
     lines.append("* sink reference, 8 units into 16 half units")
     lines.append("* Half units are 63.5 nA (nfet w=1 l=8, 2 percent sigma), cascodes w=1 l=1.")
-    for u in range(COPY_UNITS):
-        mos(f"copy_source_u{u}", f"copy_tail_u{u}", "pgate", "vdd", "vdd", "pfet_01v8_lvt", P_SOURCE)
-        mos(f"copy_cascode_u{u}", "ncas", "ib", f"copy_tail_u{u}", "vdd", "pfet_01v8_lvt", P_CASCODE)
+    mos("copy_source", "copy_tail", "pgate", "vdd", "vdd", "pfet_01v8_lvt", P_SOURCE, COPY_UNITS)
+    mos("copy_cascode", "ncas", "ib", "copy_tail", "vdd", "pfet_01v8_lvt", P_CASCODE, COPY_UNITS)
     resistor("res_ncas", "ncas", "ngate", RESISTOR_N)
-    for u in range(SINK_REFERENCE_HALVES):
-        mos(f"sref_cascode_h{u}", "ngate", "ncas", f"sref_tail_h{u}", "vss", "nfet_01v8", N_CASCODE)
-        mos(f"sref_source_h{u}", f"sref_tail_h{u}", "ngate", "vss", "vss", "nfet_01v8", N_SOURCE)
+    mos("sref_cascode", "ngate", "ncas", "sref_tail", "vss", "nfet_01v8", N_CASCODE, SINK_REFERENCE_HALVES)
+    mos("sref_source", "sref_tail", "ngate", "vss", "vss", "nfet_01v8", N_SOURCE, SINK_REFERENCE_HALVES)
     lines.append("")
 
     lines.append("* switch drivers")
@@ -77,18 +75,16 @@ def build():
     lines.append("* them only 0.4 V to 0.6 V of V_SG.")
     for k in range(6):
         lines.append(f"* bit {k}")
-        for u in range(2 ** k):
-            tag = f"b{k}_u{u}"
-            mos(f"source_{tag}", f"tail_{tag}", "pgate", "vdd", "vdd", "pfet_01v8_lvt", P_SOURCE)
-            mos(f"cascode_{tag}", f"steer_{tag}", "ib", f"tail_{tag}", "vdd", "pfet_01v8_lvt", P_CASCODE)
-            mos(f"switch_x_{tag}", "x", f"on_b{k}", f"steer_{tag}", "vdd", "pfet_01v8_lvt", P_SWITCH)
-            mos(f"switch_dump_{tag}", "vss", f"off_b{k}", f"steer_{tag}", "vdd", "pfet_01v8_lvt", P_SWITCH)
+        units = 2 ** k
+        mos(f"source_b{k}", f"tail_b{k}", "pgate", "vdd", "vdd", "pfet_01v8_lvt", P_SOURCE, units)
+        mos(f"cascode_b{k}", f"steer_b{k}", "ib", f"tail_b{k}", "vdd", "pfet_01v8_lvt", P_CASCODE, units)
+        mos(f"switch_x_b{k}", "x", f"on_b{k}", f"steer_b{k}", "vdd", "pfet_01v8_lvt", P_SWITCH, units)
+        mos(f"switch_dump_b{k}", "vss", f"off_b{k}", f"steer_b{k}", "vdd", "pfet_01v8_lvt", P_SWITCH, units)
         lines.append("")
 
     lines.append("* fixed sink, 63 half units")
-    for u in range(SINK_HALVES):
-        mos(f"sink_cascode_h{u}", "x", "ncas", f"sink_tail_h{u}", "vss", "nfet_01v8", N_CASCODE)
-        mos(f"sink_source_h{u}", f"sink_tail_h{u}", "ngate", "vss", "vss", "nfet_01v8", N_SOURCE)
+    mos("sink_cascode", "x", "ncas", "sink_tail", "vss", "nfet_01v8", N_CASCODE, SINK_HALVES)
+    mos("sink_source", "sink_tail", "ngate", "vss", "vss", "nfet_01v8", N_SOURCE, SINK_HALVES)
     lines.append("")
 
     lines.append("* estimated wire loads, dropped when drawn")

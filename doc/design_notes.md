@@ -64,6 +64,12 @@ block benches with ideal neighbours unless a bench of the project is named.
 - The DAC zero (code 32) spreads with a 49 nA sigma over 20 samples, from the
   ratio of 8 PMOS copies to 16 NMOS half units. It stays well inside the trim
   range and is not a limit of its own.
+- With the drawn cells extracted, ngspice took about 55 s to read each deck,
+  49 s of it expanding the 531 unit devices of each of the two DACs, and a
+  trim run took 150 s at tt. Each group of equal units is now one line with
+  m (the unit count) and mult (which scales the kit's mismatch term as that
+  of m units summed), 59 lines a DAC. The nominal trim run gives the same
+  figures (61.859 nA untrimmed at tt) in 43 s.
 
 ## Benches
 
@@ -210,8 +216,8 @@ floating load at ss_cold settles within 10 nA of its final DC load current in
 pin current within 10 nA in 0.065 us (a hand-run transient with the codes on
 voltage sources). The SAR is clocked at 0.5 us, twice the slower settling.
 Each DC reading opens 0.8 us after its code or load step and closes at 1 us,
-and 1.8 us after a supply step. A trim bench run takes about 60 s at tt on
-one core, against about 250 s before.
+and 1.8 us after a supply step. A trim bench run on the drawn cells takes
+about 45 s at tt on one core, against about 250 s before.
 
 ### Trim range
 
@@ -235,3 +241,34 @@ of its own: the loop holds X, but the Z+ copy's pmos and nmos groups each carry
 the standby current, and their mismatch flows into the load with X at VMID.
 With the standby raised to 37.5 uA that term is as large as the follower's.
 The 6-bit DAC spans +/-4 uA, so 3 sigma (1.9 uA at tt) stays inside it.
+
+## Drawn cells
+
+The three cells were drawn after the schematics above were frozen. Each passes
+DRC and LVS in its own configuration, and the extracted netlists (capacitance
+only) replace the schematics and their estimated wire loads in every bench.
+
+| Cell | Area (um2) | Wiring (fF) | Loop nodes (fF) |
+|---|---|---|---|
+| follower | 5980 | 573 | drive 15, mirror 48 |
+| x_buffer | 16033 | 1537 | drive 94, gate_n 67, x 324 |
+| z_mirror | 6859 | 682 | na 72, pb 90 |
+
+Figures are from `signoff run` of each cell's configuration. 191 fF of the
+wiring on x is the Miller capacitor's fringe to its bottom plate, which sits in
+series with the zero resistor. On the extracted cells the stability bench
+gives 66.5 degrees at tt, 61.7 at ff_hot and 76.1 at ss_cold, against 67.3,
+62.7 and 76.7 on the schematics, with the crossover at 2.27 MHz at ss_cold.
+
+- The pmos mirror of the Z- mirror has 5 units a side, for which no
+  mirror-symmetric order exists, so each unit is split into two 2-finger
+  halves placed as (A B B A) five times.
+- The nmos output array of the X buffer has 5 units a group in three rows
+  (A B C A C, B C A B B, C A B C A), which gives the three groups one centroid
+  but leaves each row asymmetric.
+- Mismatch samples are drawn device by device, and an extracted netlist
+  orders and counts its devices (dummies among them) differently, so it draws
+  other samples. The 10-sample balance figure at tt moved from 0.81 to 1.09
+  percent worst when the drawn follower replaced its schematic, with sigmas of
+  0.16 and 0.24 percent (transfer bench at tt). A single 10-sample run does
+  not resolve a change smaller than that.
