@@ -165,7 +165,8 @@ the finding. Figures are in the README.
      - The tester's sign in the Z- search is 1 when the ZN pin's DC current
        flows into the pin.
      - trim bench figure zn_search_at_limit, and tests/logic/sar_power_up.sv,
-       which loads and holds both codes
+       which loads and holds both codes and runs a search of each target to
+       a code limit
    * - DR20
      - One 10-sample transfer run at ff_hot gave 1.05 percent worst balance,
        2 of 10 samples over 1 percent, because nominal error and copy and
