@@ -45,6 +45,10 @@ def main():
         ("ZN pin DC current, load centre returned", *worst("returned_zn_na"), f"{over('returned_zn_na')} over {LIMIT_NA} nA"),
         ("Drift over temperature and supply", *worst("drift_na"), "printed only"),
     ]
+    def codes(name):
+        found = [round(run[name]) for run in runs]
+        return f"{min(found)} to {max(found)}"
+
     x_limits = sum(run["x_search_at_limit"] > 0.5 for run in runs)
     z_limits = sum(run["zn_search_at_limit"] > 0.5 for run in runs)
     misses = sum(run["code_misses"] > 0.5 for run in runs)
@@ -58,9 +62,9 @@ def main():
     ]
     lines += [f"| {name} | {value:.0f} nA | {sample} | {note} |" for name, value, sample, note in rows]
     lines += [
-        "", "| Search | Ended at a code limit |", "|---|---|",
-        f"| X (trim) | {x_limits} of {len(runs)} |",
-        f"| Z- (ztrim) | {z_limits} of {len(runs)} |",
+        "", "| Search | Codes found | Ended at a code limit |", "|---|---|---|",
+        f"| X (trim) | {codes('x_code_found')} | {x_limits} of {len(runs)} |",
+        f"| Z- (ztrim) | {codes('zn_code_found')} | {z_limits} of {len(runs)} |",
         "", f"Samples whose DAC pins did not carry the codes found: {misses} of {len(runs)}.", "",
     ]
     document.write_text("\n".join(lines))

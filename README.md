@@ -128,7 +128,10 @@ extracted cell alone at the same three corners.
 <!-- results of z_mirror: written by doc/results.py -->
 <!-- end of results of z_mirror -->
 
-The open items, with their reasons, are in `signoff/pending`. The design
+The trim yield over 200 mismatch samples at tt is recorded in
+`doc/trim_yield.md`, and the crossings of process, supply, temperature and
+resistor corners in `doc/crossings.md`. The open items, with their reasons,
+are in `signoff/pending`. The design
 review is in `doc/design_review.rst`, and the failures met while designing in
 `doc/design_notes.md`.
 

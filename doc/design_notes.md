@@ -240,7 +240,9 @@ The plan counted only the follower's offset over R_X. The X buffer adds a term
 of its own: the loop holds X, but the Z+ copy's pmos and nmos groups each carry
 the standby current, and their mismatch flows into the load with X at VMID.
 With the standby raised to 37.5 uA that term is as large as the follower's.
-The 6-bit DAC spans +/-4 uA, so 3 sigma (1.9 uA at tt) stays inside it.
+The trim yield record (`make trim-yield`, 200 samples at tt) gives a sigma
+of 495 nA and a worst of 2.33 uA, and its X searches end between codes 15 and
+50, well inside the DAC's +/-4 uA.
 
 ## Drawn cells
 
