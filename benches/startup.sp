@@ -47,18 +47,28 @@ berror error 0 v = {max(max(abs(v(x) - v(y)) / 5m, abs(v(load_mid) - v(vmid_pin)
 save v(error)
 
 * Y above VMID
+* A run that never settles reads 999 us, and its crossing is not searched,
+* because a meas that finds nothing voids the run.
 tran 20n 80u 0 50n
-meas tran settled when v(error)=1 fall=last
 meas tran error_end find v(error) at=80u
-let settle_us = (settled - 1u) * 1e6 * (error_end lt 1) + 999 * (error_end ge 1)
+if error_end lt 1
+  meas tran settled when v(error)=1 fall=last
+  let settle_us = (settled - 1u) * 1e6
+else
+  let settle_us = 999
+end
 print settle_us
 
 * Y below VMID
 alter @vy_offset[pwl] = [ 0 0 1u 0 11u -0.2 ]
 tran 20n 80u 0 50n
-meas tran settled_low when v(error)=1 fall=last
 meas tran error_end_low find v(error) at=80u
-let settle_us = (settled_low - 1u) * 1e6 * (error_end_low lt 1) + 999 * (error_end_low ge 1)
+if error_end_low lt 1
+  meas tran settled_low when v(error)=1 fall=last
+  let settle_us = (settled_low - 1u) * 1e6
+else
+  let settle_us = 999
+end
 print settle_us
 .endc
 .end

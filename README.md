@@ -128,6 +128,15 @@ extracted cell alone at the same three corners.
 <!-- results of z_mirror: written by doc/results.py -->
 <!-- end of results of z_mirror -->
 
+Two faults are planted by the sign-off in a copy of the project, each a slip
+that a designer could make, and each must turn a passing row into a failing
+one.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| z_mirror_copy_on_reference | One copy unit of the drawn nmos Z- mirror has its drain on the reference bus | z_mirror_error, z_mirror configuration |
+| cm_loop_inputs_swapped | The gates of the common-mode amplifier pair are swapped, so the loop's feedback turns positive | startup, giant_balance configuration |
+
 The trim yield over 200 mismatch samples at tt is recorded in
 `doc/trim_yield.md`, and the crossings of process, supply, temperature and
 resistor corners in `doc/crossings.md`. The open items, with their reasons,

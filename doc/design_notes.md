@@ -244,6 +244,19 @@ The trim yield record (`make trim-yield`, 200 samples at tt) gives a sigma
 of 495 nA and a worst of 2.33 uA, and its X searches end between codes 15 and
 50, well inside the DAC's +/-4 uA.
 
+## Planted faults
+
+- Once z_mirror is drawn, the benches simulate its extracted layout, so the
+  earlier fault in its schematic (a copy unit on the reference side) no
+  longer reached them. The same slip is now planted in the layout script and
+  caught by z_mirror_error (19.96 percent at tt against 1 percent).
+- The common-mode amplifier with swapped inputs still passed zn_transfer
+  (0.997 at tt), because the returned load holds both outputs and the
+  common-mode loop has nothing to do at 100 kHz. The fault is aimed at the
+  start-up row, where the load midpoint never settles. The start-up bench
+  first voided such a run, because its crossing search found nothing. It now
+  searches only when the error ends below 1, and reads 999 us otherwise.
+
 ## Drawn cells
 
 The three cells were drawn after the schematics above were frozen. Each passes
