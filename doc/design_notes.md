@@ -152,6 +152,11 @@ pairs and 2.3 for each top source.
   (below). With the final X buffer the noise bench reads 17.7 pA/rtHz at tt
   and 17.1 at ss_cold.
 
+The whole run on the drawn cells (`.ci/run` on a clean clone of 731b7f7) reads
+18.4 pA/rtHz at tt, 17.8 at ss_cold and 20.8 at ff_hot, where R_X is at its
+low corner and the same input noise makes more current. The stretch row stays
+open at ff_hot.
+
 ### X loop margin (x_loop_pm)
 
 With the quieter follower the margin fell to 49.7 degrees at tt and 50.4 at
@@ -201,6 +206,10 @@ contributions were near zero.
 - Attempt 3: the pmos units as well, to w=40 l=4, gave 1.06 percent. The
   larger gate lags I_ZN and the quadrature error grew from 0.19 to 0.58
   percent of I_ZP. The pmos units alone gave 1.11 percent.
+
+The whole run on the drawn cells (`.ci/run` on a clean clone of 731b7f7)
+gives 0.79 percent worst at tt, 0.91 at ff_hot and 1.34 at ss_cold, where 1
+sample of 10 is over.
 
 At ss_cold, removing the mismatch of one group at a time from the kept design
 (10 samples each) lowered the sigma of -I_ZN/I_X from 0.62 percent by about the
