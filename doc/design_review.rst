@@ -214,3 +214,28 @@ the finding. Figures are in the README.
      - The drawn cells keep both nodes short, and the stability rows run on
        the extracted netlists.
      - rows x_loop_pm and x_loop_pm_randles on the extracted cells
+
+Cases of the trim, mismatch and layout step
+-------------------------------------------
+
+Figures are from `.ci/run` on a clean clone of 731b7f7 unless another run is
+named.
+
+- Z- trim: a second DAC at ZN, searched on the returned load, brings
+  returned_zn_dc from 1552 nA to 122 nA worst, and no Z- search of the 60
+  samples ends at a code limit.
+- Mismatch: zp_transfer_mismatch and zn_transfer_mismatch are met at every
+  corner, and balance_mismatch misses at ss_cold (1.34 percent, 1 sample of
+  10) after three recorded attempts.
+- X loop margin: 61.7 degrees worst (ff_hot) on the extracted cells, with the
+  crossover at 2.27 MHz and 43.8 dB of loop gain at 50 kHz at ss_cold.
+- Noise stretch: 20.8 pA/rtHz at ff_hot and 18.4 at tt, down from 30 to 34.
+- Trim range: the X buffer's copy standby mismatch adds to the follower's
+  offset. The trim yield run (200 samples at tt) ends every search inside the
+  code range.
+- Lean benches: the whole CI took 8 min 21 s on 8 cores and 57 min of user
+  time, against 38.5 min and 233 min before.
+- Crossings: every row, with the trim bench, is met at the four crossings
+  (`make crossings`).
+- Layout: follower, x_buffer and z_mirror pass DRC and LVS, and the planted
+  layout fault z_mirror_copy_on_reference is caught by z_mirror_error.
