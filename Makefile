@@ -23,7 +23,7 @@ $(COSIM): rtl/trim_sar_cosim.sv rtl/trim_sar.sv
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/shapes.tcl
 	mkdir -p build/layout
 	$(MAGIC) $< < /dev/null
 	test -f $@

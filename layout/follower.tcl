@@ -4,14 +4,7 @@ set out build/layout
 set xc 45.0
 set strip 0.6
 
-# Snap to the 0.005 um grid
-proc snapum {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-
-# Paint one rectangle in um
-proc rect {layer x1 y1 x2 y2} {
-    box values [snapum $x1]um [snapum $y1]um [snapum $x2]um [snapum $y2]um
-    paint $layer
-}
+source [file join [file dirname [info script]] shapes.tcl]
 
 # Drop a via1 whose metal1 pad runs along the wire below (v or h)
 proc via1 {x y {dir v}} {
@@ -20,8 +13,6 @@ proc via1 {x y {dir v}} {
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
-
-proc via2 {x y} { rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] }
 
 # Draw a horizontal metal2 line through y
 proc hline {y x1 x2} { rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}] }
@@ -39,35 +30,6 @@ proc land {x y} {
     via1 $x $y h
     rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     via2 $x $y
-}
-
-# Draw a tap strip up to metal1
-proc tap {kind x1 y1 x2 y2} {
-    if {$kind eq "n"} { set diff nsubdiff; set cont nsubdiffcont } else { set diff psubdiff; set cont psubdiffcont }
-    rect $diff $x1 $y1 $x2 $y2
-    if {($x2 - $x1) >= ($y2 - $y1)} {
-        set cy [expr {($y1 + $y2) / 2.0}]
-        rect $cont [expr {$x1 + 0.25}] [expr {$cy - 0.085}] [expr {$x2 - 0.25}] [expr {$cy + 0.085}]
-        rect locali [expr {$x1 + 0.17}] [expr {$cy - 0.085}] [expr {$x2 - 0.17}] [expr {$cy + 0.085}]
-        rect mcon [expr {$x1 + 0.25}] [expr {$cy - 0.085}] [expr {$x2 - 0.25}] [expr {$cy + 0.085}]
-    } else {
-        set cx [expr {($x1 + $x2) / 2.0}]
-        rect $cont [expr {$cx - 0.085}] [expr {$y1 + 0.25}] [expr {$cx + 0.085}] [expr {$y2 - 0.25}]
-        rect locali [expr {$cx - 0.085}] [expr {$y1 + 0.17}] [expr {$cx + 0.085}] [expr {$y2 - 0.17}]
-        rect mcon [expr {$cx - 0.085}] [expr {$y1 + 0.25}] [expr {$cx + 0.085}] [expr {$y2 - 0.25}]
-    }
-    rect metal1 $x1 $y1 $x2 $y2
-}
-
-# Measure one layer of a generated cell in um
-proc measure {cell layer} {
-    load $cell
-    box values -200000 -200000 200000 200000
-    select clear
-    select area $layer
-    set bb [select bbox]
-    select clear
-    return [lmap v $bb { expr {$v * 0.005} }]
 }
 
 # Generate a device cell and record its strips and gate contacts
@@ -114,9 +76,9 @@ load follower_build
 proc place {tag key x y {align center}} {
     global dev unit
     lassign $dev($key,diff) dl db dr dt
-    set ox [snapum [expr {$x - ($dl + $dr) / 2.0}]]
+    set ox [grid [expr {$x - ($dl + $dr) / 2.0}]]
     if {$align eq "bottom"} { set oy [expr {$y - $db}] } else { set oy [expr {$y - ($db + $dt) / 2.0}] }
-    set oy [snapum $oy]
+    set oy [grid $oy]
     box values 0 0 0 0
     getcell $dev($key,cell) child 0 0 parent ${ox}um ${oy}um
     set unit($tag,strips) [lmap s $dev($key,strips) { expr {$s + $ox} }]
@@ -258,7 +220,7 @@ place P2.x.pd pd [expr {$p2right + 0.5 + ($dr - $dl) / 2.0}] $pdy bottom
 set xres [expr {$n4right + 0.5 + $strip + 1.0 + 8.1}]
 set yres 18.6
 box values 0 0 0 0
-getcell $rescell child 0 0 parent [snapum $xres]um [snapum $yres]um
+getcell $rescell child 0 0 parent [grid $xres]um [grid $yres]um
 set respitch 0.83
 set resfirst [expr {$xres - 9.5 * $respitch}]
 
@@ -469,7 +431,7 @@ rect metal1 [expr {$xrlast - 0.125}] $ctop [expr {$xrlast + 0.125}] [expr {$rest
 flatten follower
 load follower
 proc pin {name layer x1 y1 x2 y2 index} {
-    box values [snapum $x1]um [snapum $y1]um [snapum $x2]um [snapum $y2]um
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     label $name FreeSans 0.1um 0 0 0 c $layer
     port make $index
 }

@@ -3,44 +3,12 @@
 set out build/layout
 file mkdir $out
 
-# Snap to the 5 nm grid
-proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+source [file join [file dirname [info script]] shapes.tcl]
 
 # Metal1 runs 0.03 um past the via vertically to meet via.5a on narrow strips
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     square via1 $x $y 0.13
-}
-proc via2 {x y} { square via2 $x $y 0.14 }
-proc via3 {x y} { square via3 $x $y 0.16 }
-
-# Draw a tap strip with contacts up to metal1
-proc tap {kind x1 y1 x2 y2} {
-    if {$kind eq "n"} { set diff nsubdiff; set cont nsubdiffcont } else { set diff psubdiff; set cont psubdiffcont }
-    rect $diff $x1 $y1 $x2 $y2
-    if {($x2 - $x1) >= ($y2 - $y1)} {
-        set c [expr {($y1 + $y2) / 2.0}]
-        rect $cont [expr {$x1 + 0.25}] [expr {$c - 0.085}] [expr {$x2 - 0.25}] [expr {$c + 0.085}]
-        rect locali [expr {$x1 + 0.17}] [expr {$c - 0.085}] [expr {$x2 - 0.17}] [expr {$c + 0.085}]
-        rect mcon [expr {$x1 + 0.25}] [expr {$c - 0.085}] [expr {$x2 - 0.25}] [expr {$c + 0.085}]
-    } else {
-        set c [expr {($x1 + $x2) / 2.0}]
-        rect $cont [expr {$c - 0.085}] [expr {$y1 + 0.25}] [expr {$c + 0.085}] [expr {$y2 - 0.25}]
-        rect locali [expr {$c - 0.085}] [expr {$y1 + 0.17}] [expr {$c + 0.085}] [expr {$y2 - 0.17}]
-        rect mcon [expr {$c - 0.085}] [expr {$y1 + 0.25}] [expr {$c + 0.085}] [expr {$y2 - 0.25}]
-    }
-    rect metal1 $x1 $y1 $x2 $y2
 }
 
 # Generate a device cell and measure its diffusion
@@ -49,12 +17,7 @@ proc mos {key type w l nf top bottom} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf m 1 \
         guard 0 full_metal 1 topc $top botc $bottom]
     set pmos [string match p* $type]
-    load $cell
-    box values -500um -500um 500um 500um
-    select clear
-    select area [expr {$pmos ? "pdiff" : "ndiff"}]
-    set diff [lmap v [select bbox] { expr {$v * 0.005} }]
-    select clear
+    set diff [measure $cell [expr {$pmos ? "pdiff" : "ndiff"}]]
     set dev($key) [dict create cell $cell l $l nf $nf top $top bottom $bottom \
         gap [expr {$pmos ? 0.32 : 0.275}] diff $diff]
 }

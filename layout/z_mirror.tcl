@@ -3,13 +3,7 @@
 set out build/layout
 set xc 67.5
 
-# Snap to the 0.005 um grid
-proc um {v} { return [format %.3fum [expr {round($v * 200.0) / 200.0}]] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+source [file join [file dirname [info script]] shapes.tcl]
 
 # Drop a via1 with its metal1 along a strip (v) or a gate bar (h)
 proc via1 {x y {dir v}} {
@@ -18,8 +12,6 @@ proc via1 {x y {dir v}} {
     rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
-proc via2 {x y} { rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] }
-proc via3 {x y} { rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] }
 
 # Stack vias from metal1 to metal3
 proc stack {x y {dir v}} {
@@ -38,34 +30,6 @@ proc jumper {x y1 y2} {
     via2 $x $y2
 }
 
-# Draw a tap strip with contacts along its length
-proc tap {kind x1 y1 x2 y2} {
-    if {$kind eq "n"} { set diff nsubdiff; set cont nsubdiffcont } else { set diff psubdiff; set cont psubdiffcont }
-    rect $diff $x1 $y1 $x2 $y2
-    if {($x2 - $x1) >= ($y2 - $y1)} {
-        set cy [expr {($y1 + $y2) / 2.0}]
-        rect $cont [expr {$x1 + 0.25}] [expr {$cy - 0.085}] [expr {$x2 - 0.25}] [expr {$cy + 0.085}]
-        rect locali [expr {$x1 + 0.17}] [expr {$cy - 0.085}] [expr {$x2 - 0.17}] [expr {$cy + 0.085}]
-        rect mcon [expr {$x1 + 0.25}] [expr {$cy - 0.085}] [expr {$x2 - 0.25}] [expr {$cy + 0.085}]
-    } else {
-        set cx [expr {($x1 + $x2) / 2.0}]
-        rect $cont [expr {$cx - 0.085}] [expr {$y1 + 0.25}] [expr {$cx + 0.085}] [expr {$y2 - 0.25}]
-        rect locali [expr {$cx - 0.085}] [expr {$y1 + 0.17}] [expr {$cx + 0.085}] [expr {$y2 - 0.17}]
-        rect mcon [expr {$cx - 0.085}] [expr {$y1 + 0.25}] [expr {$cx + 0.085}] [expr {$y2 - 0.25}]
-    }
-}
-
-# Measure one layer of a generated cell in um
-proc extent {cell layer} {
-    load $cell
-    box values -200000 -200000 200000 200000
-    select clear
-    select area $layer
-    set bb [select bbox]
-    select clear
-    return [lmap v $bb { expr {$v * 0.005} }]
-}
-
 # Generate a transistor with gate contacts on one side
 proc device {key type w l nf side} {
     global dev
@@ -73,8 +37,8 @@ proc device {key type w l nf side} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf guard 0 \
         topc $top botc [expr {1 - $top}]]
     set diff [expr {[string match pfet* $type] ? "pdiff" : "ndiff"}]
-    lassign [extent $cell $diff] dl db dr dt
-    lassign [extent $cell polycont] pl pb pr pt
+    lassign [measure $cell $diff] dl db dr dt
+    lassign [measure $cell polycont] pl pb pr pt
     set dev($key) [list $cell $w $l $dl $db [expr {($pb + $pt) / 2.0 - $db}]]
 }
 
@@ -83,7 +47,7 @@ proc place {name key x y} {
     global dev inst
     lassign $dev($key) cell w l dl db pad
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [um [expr {$x - $dl}]] [um [expr {$y - $db}]]
+    getcell $cell child 0 0 parent [grid [expr {$x - $dl}]]um [grid [expr {$y - $db}]]um
     set inst($name) [list $x $y $w $l $pad]
 }
 
@@ -169,10 +133,10 @@ device pibc pfet_01v8_lvt 5 0.5 2 top
 device pib pfet_01v8_lvt 1 2 28 top
 device pstc pfet_01v8_lvt 5 0.5 4 top
 set rescell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 32 nx 16 guard 0]
-lassign [extent $rescell metal1] rl rb rr rt
-lassign [extent $rescell xhrpoly] hl hb hr ht
+lassign [measure $rescell metal1] rl rb rr rt
+lassign [measure $rescell xhrpoly] hl hb hr ht
 set capcell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 15.5 l 15.5]
-lassign [extent $capcell mimcap] ml mb mr mt
+lassign [measure $capcell mimcap] ml mb mr mt
 
 load z_mirror_build
 puts "z_mirror: placing rows"
@@ -211,7 +175,7 @@ place NCG ncg 21.3 36.5
 set xres 8.225
 set yres 24.6
 box values 0 0 0 0
-getcell $rescell child 0 0 parent [um $xres] [um $yres]
+getcell $rescell child 0 0 parent [grid $xres]um [grid $yres]um
 set rtop [expr {$yres + $rt}]
 set rbot [expr {$yres + $rb}]
 set rpadtop [expr {$yres + $ht + 0.4}]
@@ -221,7 +185,7 @@ proc seg {k} { global xres rl; return [expr {$xres + $rl + 0.125 + $k * 0.83}] }
 set xcap 129.0
 set ycap 10.0
 box values 0 0 0 0
-getcell $capcell child 0 0 parent [um $xcap] [um $ycap]
+getcell $capcell child 0 0 parent [grid $xcap]um [grid $ycap]um
 
 puts "z_mirror: taps and wells"
 
@@ -492,7 +456,7 @@ puts "z_mirror: flattening and writing"
 flatten z_mirror
 load z_mirror
 proc pin {name layer x1 y1 x2 y2 index} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     label $name c $layer
     port make $index
 }
