@@ -37,17 +37,17 @@ signoff: all
 
 test: all
 	bash tests/run
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	$(MAKE) --no-print-directory signoff
 
 # Crossings are recorded whether they pass or not.
 crossings: all
 	-signoff run crossings/crossings.toml --out build/crossings
-	python3 doc/results.py crossings/crossings.toml build/crossings/spec "make crossings, $$(date -u +%Y-%m-%d)" doc/crossings.md
+	python3 doc/results.py crossings/crossings.toml build/crossings/spec "make crossings at $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)" doc/crossings.md
 
 # The yield run is recorded whether it passes or not.
 trim-yield: all
 	-signoff sim $(CONFIG) trim --corner tt --samples 200 --out build/trim_yield
-	python3 doc/trim_yield.py build/trim_yield "make trim-yield, $$(date -u +%Y-%m-%d)" doc/trim_yield.md
+	python3 doc/trim_yield.py build/trim_yield "make trim-yield at $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)" doc/trim_yield.md
 
 clean:
 	rm -rf build

@@ -5,10 +5,10 @@ set -euo pipefail
 library="$PWD/build/cosim/trim_sar_cosim.so"
 [ -f "$library" ] || { echo "Error: $library is missing, run make first"; exit 1; }
 
-# A DAC code step settles within 10 nA in 0.26 us at ss_cold, so the SAR
+# A 16 LSB code step settles within 10 nA in 0.25 us at ss_cold, so the SAR
 # clock period is 0.5 us. Only DC is measured, so the time step may be coarse.
 period=0.5
-max_step=${TRIM_MAX_STEP:-100n}
+max_step=100n
 
 # Place the events in microseconds. A window for a DC reading closes each
 # phase and opens 0.8 us after its code step, 1.8 us after a supply step.

@@ -218,8 +218,9 @@ the finding. Figures are in the README.
 Cases of the trim, mismatch and layout step
 -------------------------------------------
 
-Figures are from `.ci/run` on a clean clone of 731b7f7 unless another run is
-named.
+Figures are from `.ci/run` on a clean clone of 731b7f7, on the extracted
+follower, x_buffer and z_mirror with the other cells as schematics, unless
+another run is named.
 
 - Z- trim: a second DAC at ZN, searched on the returned load, brings
   returned_zn_dc from 1552 nA to 122 nA worst, and no Z- search of the 60

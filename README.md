@@ -63,6 +63,8 @@ are common-centroid with dummies. `make layout` writes the GDS to
 netlist in every bench. The bias, common-mode loop and trim DAC are still
 simulated as schematics.
 
+The sizes are the cells' outlines as `make layout` prints them.
+
 | Cell | Size (um) |
 |---|---|
 | follower | 108.3 x 55.1 |

@@ -278,11 +278,13 @@ only) replace the schematics and their estimated wire loads in every bench.
 | x_buffer | 16033 | 1537 | drive 94, gate_n 67, x 324 |
 | z_mirror | 6859 | 682 | na 72, pb 90 |
 
-Figures are from `signoff run` of each cell's configuration. 191 fF of the
-wiring on x is the Miller capacitor's fringe to its bottom plate, which sits in
-series with the zero resistor. On the extracted cells the stability bench
-gives 66.5 degrees at tt, 61.7 at ff_hot and 76.1 at ss_cold, against 67.3,
-62.7 and 76.7 on the schematics, with the crossover at 2.27 MHz at ss_cold.
+Areas and wiring totals are the figures of each cell's configuration, and the
+loop-node figures are summed from its extracted netlist, both from `.ci/run`
+on a clean clone of 9245a81. 191 fF of the wiring on x is the Miller
+capacitor's fringe to its bottom plate, which sits in series with the zero
+resistor. On the extracted cells the stability bench gives 66.5 degrees at tt,
+61.7 at ff_hot and 76.1 at ss_cold (`.ci/run` at 731b7f7), against 67.3, 62.7
+and 76.7 on the schematics, with the crossover at 2.27 MHz at ss_cold.
 
 - The pmos mirror of the Z- mirror has 5 units a side, for which no
   mirror-symmetric order exists, so each unit is split into two 2-finger

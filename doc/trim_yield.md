@@ -1,6 +1,6 @@
 # Trim yield
 
-The trim bench ran on 200 mismatch samples at tt, 27 C and 1.8 V, in `make trim-yield, 2026-12-25`. The X search runs on the floating load and the Z- search on the returned load, on the same draw. Figures are recorded whether they meet the specification or not.
+The trim bench ran on 200 mismatch samples at tt, 27 C and 1.8 V, in `make trim-yield at 59ee2b1, 2026-12-25`, on the extracted follower, x_buffer and z_mirror with the other cells as schematics. The X search runs on the floating load and the Z- search on the returned load, on the same draw. Figures are recorded whether they meet the specification or not.
 
 | Figure | Worst | Sample | Note |
 |---|---|---|---|
