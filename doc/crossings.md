@@ -10,7 +10,7 @@ condition of 27 C and 1.8 V. The distortion, Randles, quiescent and noise
 benches are not run at the crossings.
 
 <!-- results of crossings: written by doc/results.py -->
-Figures from `make crossings, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
+Figures from `make crossings at bb7c6f0, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -22,8 +22,8 @@ Figures from `make crossings, 2026-12-25`. The Netlist column says which netlist
 | Common-mode loop phase margin, 0 and 5 pF on each output | at least 50 | 57.829 | deg | ss_cold_res_low | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
 | Settling after a supply ramp | at most 50 | 10.099 | us | ff_hot_res_high | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
 | Least DAC output resistance at X | at least 4 | 12.141 | MOhm | ff_hot_low_supply | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| \|DC load current\| after trim, Y at VMID | at most 500 | 161.28 | nA | ss_cold_res_low temp=27 vdd=1.8 sample 5 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| \|DC current of the ZP pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 166.85 | nA | ss_cold_res_low temp=27 vdd=1.8 sample 5 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| \|DC current of the ZN pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 113.52 | nA | ss_cold_res_low temp=27 vdd=1.8 sample 4 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| \|DC load current\| after trim, Y at VMID | at most 500 | 156.46 | nA | ss_cold_res_low temp=27 vdd=1.8 sample 1 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| \|DC current of the ZP pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 160.03 | nA | ss_cold_res_low temp=27 vdd=1.8 sample 1 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| \|DC current of the ZN pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 110.08 | nA | ss_cold_res_low temp=27 vdd=1.8 sample 3 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
 | Z- searches that end at a code limit | at most 0 | 0 |  | ss_cold_res_low temp=27 vdd=1.8 sample 1 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
 <!-- end of results of crossings -->
