@@ -78,7 +78,7 @@ The sizes are the cells' outlines as `make layout` prints them.
 ## Results
 
 <!-- results of giant_balance: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of 731b7f7, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
+Figures from `signoff run in .ci/run on a clean clone of b3973e5 with ../shared beside it, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -121,8 +121,9 @@ Figures from `signoff run in .ci/run on a clean clone of 731b7f7, 2026-12-25`. T
 | Untrimmed DC load current repeated after the drift runs, less the first reading | at most 1 | 0.074 | nA | ff_hot temp=27 vdd=1.8 sample 13 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
 <!-- end of results of giant_balance -->
 
-The whole of `.ci/run` on that clone, with all four configurations, took
-8 min 21 s on 8 cores and 57 min 9 s of user time (`time .ci/run`). For the two
+The whole of `.ci/run` on that clone, with all four configurations and the
+lock compared, took 6 min 25 s on 8 cores and 42 min 56 s of user time
+(`time bash .ci/run`). For the two
 printed-only rows the sign-off table gives the first sample, so their range is
 given here: 16 to 2223 nA before trim, and 11 to 167 nA of drift.
 
@@ -130,7 +131,7 @@ Each drawn cell has a configuration of its own, whose block bench runs on the
 extracted cell alone at the same three corners.
 
 <!-- results of follower: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of 731b7f7, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
+Figures from `signoff run in .ci/run on a clean clone of b3973e5 with ../shared beside it, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -138,7 +139,7 @@ Figures from `signoff run in .ci/run on a clean clone of 731b7f7, 2026-12-25`. T
 <!-- end of results of follower -->
 
 <!-- results of x_buffer: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of 731b7f7, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
+Figures from `signoff run in .ci/run on a clean clone of b3973e5 with ../shared beside it, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -146,7 +147,7 @@ Figures from `signoff run in .ci/run on a clean clone of 731b7f7, 2026-12-25`. T
 <!-- end of results of x_buffer -->
 
 <!-- results of z_mirror: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of 731b7f7, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
+Figures from `signoff run in .ci/run on a clean clone of b3973e5 with ../shared beside it, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
