@@ -119,7 +119,10 @@ xcf_n feed_n cascode_n copy_feed_n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad
 * miller capacitor, 4.4 pF above the 2.3 pF to 3 pF gate load
 * The 6 kOhm in series puts a left-half-plane zero near the second pole. A larger
 * capacitor would buy margin only by losing loop gain at 50 kHz in ss cold.
-xcm x miller sky130_fd_pr__cap_mim_m3_1 w=47 l=47
+xcm1 x miller sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4
+xcm2 x miller sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4
+xcm3 x miller sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4
+xcm4 x miller sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4
 xrz miller drive vss sky130_fd_pr__res_high_po w=1.41 l=24.4
 
 .ends x_buffer

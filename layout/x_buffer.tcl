@@ -221,11 +221,12 @@ mos ndn1 nfet_01v8_lvt 2 4 2 1 0
 mos ndn2 nfet_01v8_lvt 4 2 4 1 0
 mos nfloat nfet_01v8_lvt 2 2 2 1 0
 
-# The kit's parameter check stops a MIM at 30 um a side, but the generator itself draws the
-# schematic's 47 um as one plate, which LVS matches.
+# The Miller capacitor is a 2 x 2 array of 23.4 um plates, inside the kit's 30 um limit.
+# The generator joins each column, and the straps below join the two columns.
 set rescell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 24.4 \
     m 1 nx 1 guard 0 full_metal 1]
-set capcell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 47 l 47 nx 1 ny 1]
+set capcell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 23.4 l 23.4 nx 2 ny 2]
+set caphalf 25.86
 
 load x_buffer_build
 puts "x_buffer: placing"
@@ -287,8 +288,8 @@ foreach net {drive gate_n x copy_zp_p copy_feed_p copy_zp_n copy_feed_n zp feed_
     set x [expr {$x + $w / 2.0 + 0.4}]
 }
 set xres [expr {$x + 1.5}]
-set xcap [expr {$xres + 0.705 + 1.5 + 24.43}]
-set xright [expr {$xcap + 24.43 + 0.5}]
+set xcap [expr {$xres + 0.705 + 1.5 + $caphalf}]
+set xright [expr {$xcap + $caphalf + 0.5}]
 
 # Place the output arrays: A drives x, B the Z+ copy, C the feed copy
 set pmap {A x B copy_zp_p C copy_feed_p}
@@ -354,6 +355,15 @@ getcell $rescell child 0 0 parent [grid $xres]um [grid $yres]um
 set ycap [expr {$yres + 7.0}]
 box values 0 0 0 0
 getcell $capcell child 0 0 parent [grid $xcap]um [grid $ycap]um
+
+# Join the two columns of plates: bottoms on metal3 across the gap, tops on metal4 above
+# the array, clear of the bottom plates' metal4 stubs at the top edge
+set xcap [grid $xcap]
+set ycap [grid $ycap]
+rect metal3 [expr {$xcap - 0.6}] [expr {$ycap - 24.4}] [expr {$xcap + 0.6}] [expr {$ycap - 23.5}]
+rect metal4 [expr {$xcap - 14.22}] [expr {$ycap + 25.0}] [expr {$xcap - 13.7}] [expr {$ycap + 25.4}]
+rect metal4 [expr {$xcap + 12.24}] [expr {$ycap + 25.0}] [expr {$xcap + 12.76}] [expr {$ycap + 25.4}]
+rect metal4 [expr {$xcap - 14.22}] [expr {$ycap + 25.4}] [expr {$xcap + 12.76}] [expr {$ycap + 25.9}]
 
 # Draw tap rings and wells
 proc hstrip {kind y x1 x2} { global tapw; tap $kind $x1 $y $x2 [expr {$y + $tapw}] }

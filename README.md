@@ -68,7 +68,7 @@ The sizes are the cells' outlines as `make layout` prints them.
 | Cell | Size (um) |
 |---|---|
 | follower | 108.3 x 55.1 |
-| x_buffer | 156.0 x 102.8 |
+| x_buffer | 158.9 x 102.8 |
 | z_mirror | 138.0 x 49.7 |
 
 ![follower](doc/layout_follower.png)

@@ -298,3 +298,15 @@ and 76.7 on the schematics, with the crossover at 2.27 MHz at ss_cold.
   percent worst when the drawn follower replaced its schematic, with sigmas of
   0.16 and 0.24 percent (transfer bench at tt). A single 10-sample run does
   not resolve a change smaller than that.
+
+### Miller capacitor array
+
+The Miller capacitor was first drawn as one 47 um plate, which passes DRC and
+LVS but lies outside the 30 um side that the PDK's device generator checks. It
+is now a 2 x 2 array of 23.4 um plates (4.45 pF, the same as the single plate
+to within 0.1 percent), with the two columns joined by a metal3 strap between
+the bottom plates and a metal4 bar above the array. The cell grew to
+158.9 x 102.8 um. On the extracted cells the stability bench then gave 61.6
+degrees at ff_hot and 76.2 at ss_cold, with 43.6 of loop gain at 50 kHz at
+ss_cold (`signoff sim ... stability` at each corner on the lead_mim branch,
+before its merge), against 61.7, 76.2 and 43.8 before.
