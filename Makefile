@@ -28,8 +28,16 @@ build/layout/%.gds: layout/%.tcl layout/shapes.tcl
 	$(MAGIC) $< < /dev/null
 	test -f $@
 
+# The plots need matplotlib in python3, and build/model/ from make model-thd.
 plots: layout
 	$(PYTHON_EXE) doc/plot_layout.py $(DRAWN)
+	for cell in $(DRAWN); do signoff extract $(CONFIG) $$cell || exit 1; done
+	python3 doc/plot_cycle.py
+	python3 doc/plot_transfer.py
+	rm -rf build/plots/thd
+	signoff sim $(CONFIG) thd --corner tt --out build/plots/thd
+	python3 doc/plot_thd.py build/model/thd.csv build/plots/thd/spec/values.csv
+	python3 doc/plot_codes.py build/model/bench
 
 # Every configuration runs, and any that fails fails the target.
 signoff: all
@@ -48,6 +56,28 @@ crossings: all
 trim-yield: all
 	-signoff sim $(CONFIG) trim --corner tt --samples 200 --out build/trim_yield
 	python3 doc/trim_yield.py build/trim_yield "make trim-yield at $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)" doc/trim_yield.md
+
+# Model records use the model alone, with parameters from one model bench run
+# at tt, and are recorded whether they pass or not.
+MODEL_RUN := build/model/bench/spec/model/tt
+
+.PHONY: model-bench linearity model-thd
+
+model-bench: layout
+	rm -rf build/model/bench
+	mkdir -p build/model
+	-signoff sim $(CONFIG) model --corner tt --out build/model/bench
+	test -f $(MODEL_RUN)/model_parameters.svh
+
+linearity: model-bench
+	python3 benches/model_figures.py linearity $(MODEL_RUN) build/model/linearity.csv
+	{ echo "make linearity at $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"; cat $(MODEL_RUN)/netlists.txt; } > build/model/linearity.run
+	python3 doc/model_records.py build/model doc/model_records.md
+
+model-thd: model-bench
+	python3 benches/model_figures.py thd-sweep $(MODEL_RUN) build/model/thd.csv
+	{ echo "make model-thd at $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"; cat $(MODEL_RUN)/netlists.txt; } > build/model/thd.run
+	python3 doc/model_records.py build/model doc/model_records.md
 
 clean:
 	rm -rf build
