@@ -310,3 +310,51 @@ the bottom plates and a metal4 bar above the array. The cell grew to
 degrees at ff_hot and 76.2 at ss_cold, with 43.6 of loop gain at 50 kHz at
 ss_cold (`signoff sim ... stability` at each corner on the lead_mim branch,
 before its merge), against 61.7, 76.2 and 43.8 before.
+
+## Real-number model
+
+The model's DAC paths take their DC gain from a 4 uA test current injected into
+X on the floating load and into ZN on the returned load, at code 32, so the
+64-code sweeps stay an independent check of the model. The one transfer pole is
+the Z- mirror's (27 MHz at tt), taken from the lag of -I_ZN behind I_ZP at
+1 MHz. I_ZP itself leads I_X by about 1.2 degrees at 100 kHz, because the
+output pair also carries the Miller capacitor's current, so the ZP path has no
+pole. The model bench at tt gave 0.037 nA of error on the load current and
+0.097 nA on the ZN pin current (`signoff sim ... model --corner tt` at
+94e8ae3), and its THD at 50 kHz and 100 uA peak reads -51.3 dB against the
+transistors' -52.3 dB.
+
+- ngspice's `sw` switch reads as open in an ac analysis even where the
+  operating point has it closed, so the first returned-load ac run gave
+  I_ZN = -I_ZP exactly. The ops and ac runs now return the load centre by
+  altering a resistor, and the switch is used in the transient only.
+- A transient started from the operating point of the sources' dc values, so
+  the first check against a false operating point did not start from rest. It
+  now runs with `uic`, and the drive node was seen at 0 V at 0.5 us.
+- Each `op` restarted with gmin stepping at about 1.2 s, and the first whole
+  run took 5 min 18 s. `option klu` and `option noopiter` brought it to
+  0.75 s an op with the same currents to the printed digits.
+- An 11-point piecewise-linear table of the output stage put a kink at zero
+  current, and the model's THD at 10 uA read -58 dB where a 41-point curve
+  gives -64 dB. The table is now joined by a cubic Hermite curve, solved by
+  Newton's method (-63.1 dB).
+
+## Trim logic
+
+- The first SAR bench run took 6 minutes, with 34 model instances each
+  stepping every 5 ns. The model settles a full-scale code step within 1 nA in
+  0.5 us, so the bench clocks at 1 MHz, not the tester's 100 kHz, and runs in
+  36 s with the same results.
+- `$fatal` printed a line that the sign-off reads as a failed run, so under the
+  planted fault both logic rows came back not measured. The testbenches now
+  call `$stop` on a failure and run under `vvp -N`, which exits 1.
+- Icarus passes no unpacked arrays to tasks, so the lanes use a packed type,
+  and Verilator stopped with an internal error on an `int'` cast, so both
+  testbenches run in Icarus.
+- A full-scale offset (4.0 uA, 31.5 LSB) rightly ends at code 0 or 63 with
+  at_limit high. The at_limit-low checks therefore stop at 3.8 uA on X and
+  3.0 uA on Z-, and the 4.0 uA lanes are checked for their distance to the
+  best code.
+- The stock flow times trim_sar at ss_100C_1v60 and ff_n40C_1v95 with the
+  flow's one nominal-RC parasitics file (6_final.spef), not minimum and
+  maximum RC per corner.
