@@ -154,7 +154,7 @@ Figures from `signoff run in .ci/run on a clean clone of b3973e5 with ../shared 
 | \|I_ZN + I_F\| as a share of I_F at 100 kHz, 100 uA peak, where I_F is the net current of the two feed copies, ZN returned to VMID through 2 kOhm | at most 1 | 0.53142 | % | ss_cold | met | extracted |
 <!-- end of results of z_mirror -->
 
-Two faults are planted by the sign-off in a copy of the project, each a slip
+Four faults are planted by the sign-off in a copy of the project, each a slip
 that a designer could make, and each must turn a passing row into a failing
 one.
 
@@ -162,6 +162,26 @@ one.
 |---|---|---|
 | z_mirror_copy_on_reference | One copy unit of the drawn nmos Z- mirror has its drain on the reference bus | z_mirror_error, z_mirror configuration |
 | cm_loop_inputs_swapped | The gates of the common-mode amplifier pair are swapped, so the loop's feedback turns positive | startup, giant_balance configuration |
+| x_dac_bits_swapped | The core wires trim3 and trim4 to each other's bit of the X DAC, so the DAC alone measures right but the macro is 8 LSB off wherever one of the two is set | model_agreement, giant_balance configuration |
+| sar_z_sign_inverted | The Z- search keeps the bit on the opposite sign, so it runs the code to a limit | sar_bench, giant_balance configuration |
+
+## Model, trim logic and flow
+
+`model/giant_balance_model.sv` is a real-number SystemVerilog model of the
+macro for mixed-signal benches. The command bench `model` takes its parameters
+from simulations of the blocks at its corner, then compares it with the
+transistors at all 64 codes of each DAC in one ngspice run of operating
+points. `make linearity` and `make model-thd` use the model for records too
+long for CI and write them to `doc/model_records.md`.
+
+The trim register is checked by the self-checking testbench in `tb/`, run in
+Icarus by the command bench `sar`, with a reset test that fails on any
+unknown output. The command bench `sar_flow` takes `rtl/trim_sar.sv` through
+the stock OpenROAD flow on sky130_fd_sc_hd at 10 MHz (`flow/run.sh`) and times
+the routed block at the slow and fast corners with a 5 percent derate. The
+flow's own `make lvs` is not used, because it fails as installed.
+
+The datasheet, `doc/datasheet.md`, is the user guide of the macro.
 
 The trim yield over 200 mismatch samples at tt is recorded in
 `doc/trim_yield.md`, and the crossings of process, supply, temperature and
@@ -175,18 +195,21 @@ review is in `doc/design_review.rst`, and the failures met while designing in
 The project needs the sign-off command `signoff`, installed on this machine,
 which runs the benches at every corner and holds each figure to the
 specification. Only its last line SIGNOFF PASS means signed off. It also needs
-ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, Python
+ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, Yosys,
+OpenROAD with OpenSTA, the OpenROAD flow scripts under `$FLOW_HOME`, Python
 3.11 or later, and the SKY130 PDK under `$PDK_ROOT`. `make plots` needs the
-klayout Python module (`$PYTHON_EXE`).
+klayout Python module (`$PYTHON_EXE`) and matplotlib in `python3`.
 
-Two commands cover the work:
+These commands cover the work:
 
 | Command | What it does |
 |---|---|
 | `make layout` | Draws the three cells into `build/layout/` with Magic |
 | `make signoff` | Builds the SAR library for d_cosim and the layouts, and runs `signoff run` on every configuration in `signoff/` |
 | `make test` | Builds, runs the project's own tests (`tests/run`), then the sign-off |
-| `make plots` | Redraws the layout pictures in `doc/` |
+| `make plots` | Redraws the layout pictures and the datasheet's plots in `doc/` |
+| `make linearity` | Records the DC current over every code of both DACs from the model in `doc/model_records.md` |
+| `make model-thd` | Records the model's THD against amplitude and frequency in `doc/model_records.md` |
 | `make trim-yield` | Runs the trim bench on 200 mismatch samples at tt and records it in `doc/trim_yield.md` |
 | `make crossings` | Runs the short benches and the trim at the crossings, recorded in `doc/crossings.md` |
 
