@@ -1,0 +1,370 @@
+# giant_balance datasheet
+
+giant_balance is a hard macro on SKY130 1.8 V devices that drives a pair of
+bioimpedance electrodes with equal and opposite currents. It is a
+balanced-output second-generation current conveyor. A follower amplifier and a
+class-AB buffer force the voltage at X to follow Y, and R_X (4 kOhm of
+res_high_po from X to VMID) turns it into
+
+    I_X = (V_Y - VMID) / R_X
+
+Copies of the buffer's output devices deliver I_ZP = I_X at ZP, and a second
+pair of copies feeds two inverting mirrors that deliver I_ZN = -I_X at ZN. An
+input of VMID +/- 0.4 V therefore gives 100 uA peak. A common-mode loop senses
+the load midpoint through two resistors of at least 200 kOhm and steers the ZN
+sink until the midpoint sits at VMID, so a floating load has a defined output
+level.
+
+Two 6-bit current DACs hold the DC electrode current near zero without a
+coupling capacitor. The X DAC adds (code - 31.5) x 127 nA into X and the Z- DAC
+the same into ZN. Their codes come from the trim register `rtl/trim_sar.sv`,
+which you place with the chip's logic, or from stored codes.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V |
+| vmid | input | Mid-supply reference. Return of R_X and target of the common-mode loop |
+| ibias | input | Bias current, 10 uA into the pin |
+| y | input | Drive voltage, VMID +/- 0.4 V. A gate input |
+| x | inout | X terminal. Leave it open, or connect a test pad of up to 10 pF. Any current drawn from X appears at both outputs |
+| zp | output | I_ZP = I_X, to the first electrode |
+| zn | output | I_ZN = -I_X, to the second electrode |
+| trim0 to trim5 | input | X DAC code, offset binary, trim0 the LSB. Code 32 is the middle |
+| ztrim0 to ztrim5 | input | Z- DAC code, offset binary, ztrim0 the LSB. Code 32 is the middle |
+
+## Operating conditions
+
+Every figure in the specification tables below was simulated under these
+conditions, and the macro is not verified outside them.
+
+| Condition | Range | Note |
+|---|---|---|
+| Supply | 1.62 V to 1.98 V | |
+| Temperature | -40 C to 85 C | |
+| ibias | 10 uA into the pin | Sunk by a cascoded nfet diode, so feed it from a current source to vdd |
+| VMID | vdd/2, through 10 Ohm or less | It sinks and sources the whole of I_X, so a high source impedance moves the reference by I_X times that impedance |
+| Y | VMID +/- 0.4 V, through up to 1 kOhm | |
+| Load | 4 kOhm floating between ZP and ZN, or 2 x 2 kOhm with the centre returned to VMID | The outputs swing about +/- 0.2 V around VMID at 100 uA peak |
+| Electrode load | Randles model per side (100 Ohm, then 10 kOhm in parallel with 100 nF) | Covered at 10 kHz |
+| Output capacitance | 0 to 5 pF on each of ZP and ZN | Pad and trace |
+| X capacitance | up to 10 pF | |
+| Trim inputs | 0 V and vdd, through 1 kOhm with 1 ns edges | |
+
+The amplitude of I_X follows R_X, whose sheet resistance moves by about 14
+percent between the resistor corners. The load current is held within 95 to
+105 uA at tt and within 80 to 125 uA over all corners for 0.4 V peak at Y. If
+your application needs a tighter absolute current, calibrate the amplitude of
+Y. The ratios I_ZP/I_X and -I_ZN/I_X and the balance of the two outputs do not
+depend on R_X.
+
+On a floating load the two pin currents are equal and opposite by Kirchhoff's
+law, and only the load current matters. With the load centre returned to VMID
+(the body held by a reference electrode) any difference between I_ZP and -I_ZN
+flows into the body, so the balance rows are measured on that load.
+
+## Trimming in production
+
+The trim register searches one code at a time, one bit a clock edge, while
+your tester supplies the sign of a DC current with Y held at VMID. The X search
+comes first, on the floating load, and nulls the DC load current. The Z- search
+follows with the load centre returned to VMID, and nulls the DC current that is
+left in the ZN pin. On a floating load the common-mode loop absorbs the Z-
+DAC's current, so the second search does not undo the first.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | Search clock |
+| rst_n | input | Asynchronous reset, active low. Both codes go to 32 |
+| start | input | Starts a search of the selected code at its next rising clock edge |
+| target | input | 0 searches trim, 1 searches ztrim. The other code holds |
+| sign | input | Tester's comparator, sampled on each rising clock edge of a search |
+| load | input | Applies code_in to both DACs while high, and a rising clock edge stores it |
+| code_in[11:0] | input | Stored codes: bits 5 to 0 for trim, 11 to 6 for ztrim |
+| trim[5:0], ztrim[5:0] | output | DAC codes, to trim0 to trim5 and ztrim0 to ztrim5 |
+| done | output | Search finished, or codes loaded |
+| at_limit | output | The last search ended at code 0 or 63 |
+
+The register keeps the bit under test when sign is 1.
+
+| Search | Load | sign is 1 while | A higher code |
+|---|---|---|---|
+| X (target 0) | 4 kOhm floating | The DC load current flows from ZP to ZN | Sources more current into X and lowers the load current |
+| Z- (target 1) | 2 x 2 kOhm, centre returned to VMID | The DC current of ZN flows into the pin | Sources more current into ZN and lowers the current into the pin |
+
+A production trim runs these steps:
+1. Power the macro, apply ibias, hold Y at VMID and pulse rst_n low.
+2. Connect the floating load, set target to 0 and hold start high for exactly
+   one rising edge of clk. A start that is still high at the next edge
+   restarts the search.
+3. Give six more rising edges, with sign valid before each one. done rises
+   after the sixth.
+4. Return the load centre to VMID, set target to 1 and repeat steps 2 and 3
+   with the sign of the ZN pin current.
+5. Read trim and ztrim, and store them if at_limit is low.
+
+A 16 LSB code step, the largest of a search, settles within 10 nA in 0.25 us
+at ss_cold (design notes, trim settling and the search clock). The trim bench
+clocks the register at 2 MHz and meets the 500 nA limit with that timing. A
+slower clock is always allowed. Your comparator must
+resolve the sign of currents well below one LSB (127 nA), because the residual
+after trim is set by where the sign changes.
+
+at_limit means the offset lies outside the DAC range of about +/- 4 uA, or the
+sign never changed (an open load or a stuck comparator). Reject such a part.
+Over 200 mismatch samples at tt the X searches ended between codes 15 and 50
+and the Z- searches between 18 and 47, with none at a limit (`doc/trim_yield.md`,
+`make trim-yield at 59ee2b1`).
+
+In the field, hold load high with the stored codes on code_in. Both DACs take
+the codes with no clock edge, so the electrodes see the trimmed current even
+where the clock is tied off. done stays high and at_limit low while load is
+held.
+
+The trim is made at 27 C and 1.8 V. The DC load current then moves with
+temperature and supply (the drift row in the specification table), and this
+drift is printed but not held to a limit.
+
+## Real-number model
+
+`model/giant_balance_model.sv` holds the module `giant_balance_model`, a
+real-number model of the whole macro for a mixed-signal testbench. It covers
+transfer, bandwidth, offset and both DACs. Its DC load current at every X code
+and its ZN pin current at every Z- code are compared with the transistors (the
+two model agreement rows below). Use the timescale 1ns/1ps, and give every real
+port and parameter in SI units (V, A, Hz, s).
+
+| Port | Type | Meaning |
+|---|---|---|
+| vdd, vss, vmid, y | input real | Supply, ground, mid-supply reference and drive voltage (V) |
+| ibias | input real | Bias current into the ibias pin (A), 10 uA nominal |
+| trim[5:0], ztrim[5:0] | input logic | X and Z- codes, offset binary, code 32 is the middle |
+| returned | input logic | Load state of your testbench, not a pin of the macro. 0 for the floating 4 kOhm load between ZP and ZN, 1 with its centre (2 x 2 kOhm) returned to VMID |
+| x | output real | Voltage at X (V) |
+| i_x | output real | Current through R_X from X to VMID (A) |
+| i_zp, i_zn | output real | Current out of the ZP and ZN pins into the load (A) |
+| i_load | output real | Current through the load from ZP to ZN (A) |
+
+On the floating load i_load equals i_zp and -i_zn. On the returned load it is
+(i_zp - i_zn)/2. The model gives zero currents when vdd is below about 1.5 V
+or ibias below half its value, so your testbench sees an unpowered macro as
+dead. It leaves out noise, the dependence on supply and temperature, output
+compliance and the current that charges the capacitance at X, among others
+that the model file lists, so use the transistor netlists for those. An
+unknown trim bit counts as 0.
+
+Two parameters place a known offset for a test of the trim:
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| LOAD_OFFSET | 0 | DC load current (A) on the floating load with y = vmid and trim = 32 |
+| ZN_OFFSET | 0 | DC current (A) out of ZN on the returned load with y = vmid and both codes at 32, in excess of what the transfer carries from the X side |
+
+The other parameters default to the design's nominal values. The model bench
+(`signoff sim signoff/giant_balance.toml model --corner CORNER`) takes them
+from block simulations at a corner and prints them, so you can override the
+defaults for that corner.
+
+A trim bench drives the register's sign from the model, and switches
+`returned` with target:
+
+```systemverilog
+giant_balance_model #(.LOAD_OFFSET(1.2e-6), .ZN_OFFSET(-0.6e-6)) macro (
+  .vdd(1.8), .vss(0.0), .vmid(0.9), .y(0.9), .ibias(10e-6),
+  .trim(trim), .ztrim(ztrim), .returned(target),
+  .x(), .i_x(), .i_zp(), .i_zn(i_zn), .i_load(i_load)
+);
+
+assign sign = target ? (i_zn < 0.0) : (i_load > 0.0);
+```
+
+## Specification
+
+Each row below is a row of the sign-off configuration `signoff/giant_balance.toml`
+with the specification's limits that it includes, or of the configuration of
+one drawn cell (`signoff/follower.toml`, `signoff/x_buffer.toml`,
+`signoff/z_mirror.toml`). Worst is the worst figure over the corners and
+mismatch samples that the row covers, found at Where. The corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and
+ff_hot (1.98 V, 85 C, resistors and capacitors low).
+
+The Source column says what each figure was simulated on:
+
+| Source | Meaning |
+|---|---|
+| extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac | The whole macro, with the three drawn cells extracted from their layout (capacitance only) and the three cells not drawn yet as schematics |
+| extracted | One drawn cell alone, extracted from its layout |
+| model against ... | The real-number model compared with the transistors named |
+| trim_sar RTL around the model | The trim register's RTL in a self-checking testbench around the real-number model |
+| trim_sar RTL | The trim register's RTL alone |
+| trim_sar routed by the stock flow | The trim register on sky130_fd_sc_hd after the stock OpenROAD flow |
+| model | A record of the real-number model alone (model records) |
+
+A status of open marks a row that stands in the project's list of open items,
+given with its reason under the table. A stretch row is printed and gates
+nothing.
+
+### Macro
+
+<!-- specification of giant_balance: written by doc/datasheet_results.py -->
+Figures from `.ci/run on a clean clone of b3973e5, 2026-12-25`.
+
+| Row | Limit | Worst | Unit | Where | Status | Source |
+|---|---|---|---|---|---|---|
+| Load current amplitude, 10 kHz, 0.4 V peak input, typical | at least 95, at most 105 | 98.789 | uA | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Load current amplitude, 10 kHz, 0.4 V peak input, band set by the spread of R_X over corners and crossings plus 5 percent | at least 80, at most 125 | 90.277 | uA | ss_cold | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.9924 |  | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.99717 |  | ss_cold | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID | at most 1 | 0.61525 | % | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.99089 |  | ff_hot sample 1 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.9904 |  | ss_cold sample 1 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID, 10 mismatch samples at each process corner | at most 1 | 1.3374 | % | ss_cold sample 10 | missed, open | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Load-current THD at 50 kHz, 100 uA peak | at most -46 | -52.281 | dB | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| \|DC load current\| after trim, Y at VMID | at most 500 | 138.02 | nA | ff_hot temp=27 vdd=1.8 sample 5 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| \|DC load current\| before trim, printed only | no limit | 1207.3 | nA | tt temp=27 vdd=1.8 sample 1 (the first run, not the worst) | measured (stretch) | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Largest change of trimmed DC load current from -40 C to 85 C and 1.62 V to 1.98 V, printed only | no limit | 35.584 | nA | tt temp=27 vdd=1.8 sample 1 (the first run, not the worst) | measured (stretch) | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| \|DC current of the ZP pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 141.91 | nA | ff_hot temp=27 vdd=1.8 sample 5 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| \|DC current of the ZN pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 121.52 | nA | tt temp=27 vdd=1.8 sample 1 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| X loop phase margin, 4 kOhm load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 61.727 | deg | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Common-mode loop phase margin, floating 4 kOhm load, worst of 0 and 5 pF on each output | at least 50 | 61.49 | deg | ss_cold | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| X loop phase margin, Randles load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 61.742 | deg | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Common-mode loop phase margin, floating Randles load, worst of 0 and 5 pF on each output | at least 50 | 61.454 | deg | ss_cold | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| I_Z+/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0069 |  | ss_cold | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| -I_Z-/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0096 |  | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Settling after a supply ramp: \|V_X - V_Y\| below 5 mV and load midpoint within 10 mV of VMID | at most 50 | 10.067 | us | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Quiescent power, bias input included, Y at VMID | at most 0.7 | 0.65156 | mW | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Output current noise at 10 kHz, estimated from .noise | at most 20 | 20.766 | pA/rtHz | ff_hot | missed (stretch) | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Largest model error on DC load current over all 64 trim codes | at most 127 |  | nA |  | not measured | not measured |
+| Failed checks of the self-checking trim bench around the model | at most 0 |  |  |  | not measured | not measured |
+| Outputs unknown after reset in Icarus | at most 0 |  |  |  | not measured | not measured |
+| Router violations after the stock flow | at most 0 |  |  |  | not measured | not measured |
+| Setup slack at the slow corner, 5 percent derate | at least 0 |  | ns |  | not measured | not measured |
+| Hold slack at the slow corner, 5 percent derate | at least 0 |  | ns |  | not measured | not measured |
+| Setup slack at the fast corner, 5 percent derate | at least 0 |  | ns |  | not measured | not measured |
+| Hold slack at the fast corner, 5 percent derate | at least 0 |  | ns |  | not measured | not measured |
+| Least DAC output resistance at X over codes 0, 32 and 63 and X = VMID +/- 0.4 V | at least 4 | 25.06 | MOhm | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| X loop unity-gain frequency at Y = VMID, 10 pF on X | at least 1 | 2.232 | MHz | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Largest over smallest X loop unity-gain frequency over Y = VMID and VMID +/- 0.4 V | at most 1.5 | 1.2421 |  | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| X loop gain magnitude at 50 kHz, Y = VMID, 10 pF on X | at least 40 | 43.762 |  | ss_cold | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Drift and returned-load runs whose DAC pins did not carry the code found at 27 C | at most 0 | 0 |  | tt temp=27 vdd=1.8 sample 1 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Untrimmed DC load current repeated after the drift runs, less the first reading | at most 1 | 0.074 | nA | ff_hot temp=27 vdd=1.8 sample 13 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+
+Rows still open:
+
+| Row | Figure | Reason |
+|---|---|---|
+| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID, 10 mismatch samples at each process corner | 1.3374 % at ss_cold sample 10 | missed after three recorded attempts, 1.34 % worst at ss_cold (sample 10, 1 of 10 over 1 %), with 0.79 % at tt and 0.91 % at ff_hot (.ci/run at 731b7f7 and b3973e5): the random error is shared evenly by the four copy and mirror groups, and larger Z- mirror gates trade it for quadrature error (design notes, balance under mismatch) |
+
+Parts of the specification still open:
+
+| Item | State |
+|---|---|
+| datasheet | not written: doc/datasheet with each figure marked model, schematic or extraction, and its plots |
+| output_noise_stretch | missed stretch row after three recorded attempts, 20.8 pA/rtHz at ff_hot against 20, with 18.4 at tt and 17.8 at ss_cold (.ci/run at 731b7f7 and b3973e5): the follower's nmos mirror was lengthened to l=6 (30.1 to about 18 at tt), and two shorter mirrors were tried (design notes, output noise) |
+<!-- end of specification of giant_balance -->
+
+### Drawn cells
+
+<!-- specification of follower: written by doc/datasheet_results.py -->
+Figures from `.ci/run on a clean clone of b3973e5, 2026-12-25`.
+
+| Row | Limit | Worst | Unit | Where | Status | Source |
+|---|---|---|---|---|---|---|
+| Open-loop DC gain of the follower alone from Y to drive, Y at VMID, drive held at its X-loop level | at least 50 | 56.898 | dB | ff_hot | met | extracted |
+<!-- end of specification of follower -->
+
+<!-- specification of x_buffer: written by doc/datasheet_results.py -->
+Figures from `.ci/run on a clean clone of b3973e5, 2026-12-25`.
+
+| Row | Limit | Worst | Unit | Where | Status | Source |
+|---|---|---|---|---|---|---|
+| I_ZP/I_X of the X buffer alone at 100 kHz, 100 uA peak at X, ZP returned to VMID through 2 kOhm | at least 0.97, at most 1.03 | 1.0043 |  | ss_cold | met | extracted |
+<!-- end of specification of x_buffer -->
+
+<!-- specification of z_mirror: written by doc/datasheet_results.py -->
+Figures from `.ci/run on a clean clone of b3973e5, 2026-12-25`.
+
+| Row | Limit | Worst | Unit | Where | Status | Source |
+|---|---|---|---|---|---|---|
+| \|I_ZN + I_F\| as a share of I_F at 100 kHz, 100 uA peak, where I_F is the net current of the two feed copies, ZN returned to VMID through 2 kOhm | at most 1 | 0.53142 | % | ss_cold | met | extracted |
+<!-- end of specification of z_mirror -->
+
+### Model records
+
+These records are too long for a sign-off run and are made on the model alone
+(`doc/model_records.md`). The model takes its DAC weights from the DAC alone
+without mismatch, so its DNL and INL show the systematic error of the weights
+only, and the trim rows above cover the spread of real parts. The THD limit
+applies at 50 kHz. At 100 uA peak the model's THD rises with frequency and
+passes -46 dB near 100 kHz (`make model-thd at 94e8ae3`).
+
+<!-- model records: written by doc/datasheet_results.py -->
+Figures from `make linearity and make model-thd at 94e8ae3, 2026-12-25`, on the model alone.
+
+| Record | Figure | Unit | Where | Source |
+|---|---|---|---|---|
+| Largest load-current THD at 50 kHz, 10 to 125 uA peak | -51.1 | dB | tt, 125 uA peak | model |
+| Largest load-current THD at 100 uA peak, 1 to 200 kHz | -39.4 | dB | tt, 200 kHz | model |
+| Largest \|DNL\| of the X DAC | 0.0002 | LSB | tt, code 8 | model |
+| Largest \|INL\| of the X DAC | 0.0001 | LSB | tt, code 1 | model |
+| Largest \|DNL\| of the Z- DAC | 0.0002 | LSB | tt, code 8 | model |
+| Largest \|INL\| of the Z- DAC | 0.0001 | LSB | tt, code 1 | model |
+<!-- end of model records -->
+
+To write these tables again after a run, give each configuration its spec
+folder and the run's name:
+
+```sh
+for name in giant_balance follower x_buffer z_mirror; do
+  python3 doc/datasheet_results.py signoff/$name.toml build/signoff/$name/spec "RUN" doc/datasheet.md
+done
+python3 doc/datasheet_results.py --model build/model "RUN" doc/datasheet.md
+```
+
+In place of a spec folder the script also reads the results table of a
+configuration that `doc/results.py` wrote into README.md.
+
+## Plots
+
+`make plots` draws every plot below after `make model-thd`. Each plot names the
+run that made it in its lower right corner.
+
+![Output currents over one cycle](cycle.png)
+
+Output currents over one cycle at 10 kHz with 0.4 V peak at Y, at tt, simulated
+by ngspice on the extracted follower, x_buffer and z_mirror with bias, cm_loop
+and trim_dac as schematics (`doc/plots/cycle.sp`). The upper plot is the
+current through the floating load. The lower plot shows the two pin currents
+with the load centre returned to VMID, since on the floating load they are
+equal by Kirchhoff's law.
+
+![Current transfer against frequency](transfer.png)
+
+Small-signal I_ZP/I_X and -I_ZN/I_X from 1 kHz to 10 MHz with the load centre
+returned to VMID and Y at VMID, at tt, ss_cold and ff_hot, on the same
+netlists (`doc/plots/transfer_ac.sp`). The band is the 0.97 to 1.03 limit of
+the transfer rows, which apply at 100 kHz (grey line). Above about 300 kHz both
+ratios rise, because the output copies also carry the current that charges the
+capacitance at X, which does not flow through R_X.
+
+![THD against amplitude](thd.png)
+
+THD of the load current at 50 kHz on the floating 4 kOhm load against
+amplitude, from the model at tt (`build/model/thd.csv`). The square is the
+transistor thd bench at 0.4 V peak input and tt, on the extracted drawn cells
+and the other cells as schematics (`signoff sim`, thd bench).
+
+![DC currents against the trim codes](codes.png)
+
+DC load current on the floating load against the X code, and DC current out of
+ZN with the load centre returned against the Z- code, with Y at VMID and the
+other code at 32, at tt. The points are the transistors (extracted drawn cells,
+other cells as schematics) and the line is the model, both from the model bench.
+The dashed lines in the X panel are the 127 nA limit of the model agreement row.
+
+The three drawn cells, from `build/layout` as `make layout` writes it:
+
+![follower](layout_follower.png)
+![x_buffer](layout_x_buffer.png)
+![z_mirror](layout_z_mirror.png)
