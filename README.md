@@ -78,60 +78,61 @@ The sizes are the cells' outlines as `make layout` prints them.
 ## Results
 
 <!-- results of giant_balance: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of b3973e5 with ../shared beside it, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
+Figures from `signoff run in .ci/run on a clean clone of 1ccc153, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
 | Load current amplitude, 10 kHz, 0.4 V peak input, typical | at least 95, at most 105 | 98.789 | uA | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Load current amplitude, 10 kHz, 0.4 V peak input, band set by the spread of R_X over corners and crossings plus 5 percent | at least 80, at most 125 | 90.277 | uA | ss_cold | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Load current amplitude, 10 kHz, 0.4 V peak input, band set by the spread of R_X over corners and crossings plus 5 percent | at least 80, at most 125 | 90.276 | uA | ss_cold | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
 | I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.9924 |  | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
 | -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.99717 |  | ss_cold | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
 | \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID | at most 1 | 0.61525 | % | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.99089 |  | ff_hot sample 1 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.9904 |  | ss_cold sample 1 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID, 10 mismatch samples at each process corner | at most 1 | 1.3374 | % | ss_cold sample 10 | missed on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Load-current THD at 50 kHz, 100 uA peak | at most -46 | -52.281 | dB | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| \|DC load current\| after trim, Y at VMID | at most 500 | 138.02 | nA | ff_hot temp=27 vdd=1.8 sample 5 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| \|DC load current\| before trim, printed only | no limit | 1207.3 | nA | tt temp=27 vdd=1.8 sample 1 | measured on the schematic (stretch) | extracted follower, x_buffer, z_mirror; schematic rest |
-| Largest change of trimmed DC load current from -40 C to 85 C and 1.62 V to 1.98 V, printed only | no limit | 35.584 | nA | tt temp=27 vdd=1.8 sample 1 | measured on the schematic (stretch) | extracted follower, x_buffer, z_mirror; schematic rest |
-| \|DC current of the ZP pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 141.91 | nA | ff_hot temp=27 vdd=1.8 sample 5 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| \|DC current of the ZN pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 121.52 | nA | tt temp=27 vdd=1.8 sample 1 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| X loop phase margin, 4 kOhm load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 61.727 | deg | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.98946 |  | ff_hot sample 1 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.99069 |  | ss_cold sample 1 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID, 10 mismatch samples at each process corner | at most 1 | 0.99981 | % | ss_cold sample 9 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Load-current THD at 50 kHz, 100 uA peak | at most -46 | -52.289 | dB | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| \|DC load current\| after trim, Y at VMID | at most 500 | 124.01 | nA | ss_cold temp=27 vdd=1.8 sample 14 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| \|DC load current\| before trim, printed only | no limit | 804.48 | nA | tt temp=27 vdd=1.8 sample 1 | measured on the schematic (stretch) | extracted follower, x_buffer, z_mirror; schematic rest |
+| Largest change of trimmed DC load current from -40 C to 85 C and 1.62 V to 1.98 V, printed only | no limit | 17.238 | nA | tt temp=27 vdd=1.8 sample 1 | measured on the schematic (stretch) | extracted follower, x_buffer, z_mirror; schematic rest |
+| \|DC current of the ZP pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 127.01 | nA | ss_cold temp=27 vdd=1.8 sample 14 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| \|DC current of the ZN pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 130.65 | nA | ss_cold temp=27 vdd=1.8 sample 20 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| X loop phase margin, 4 kOhm load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 61.621 | deg | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
 | Common-mode loop phase margin, floating 4 kOhm load, worst of 0 and 5 pF on each output | at least 50 | 61.49 | deg | ss_cold | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| X loop phase margin, Randles load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 61.742 | deg | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| X loop phase margin, Randles load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 61.634 | deg | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
 | Common-mode loop phase margin, floating Randles load, worst of 0 and 5 pF on each output | at least 50 | 61.454 | deg | ss_cold | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
 | I_Z+/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0069 |  | ss_cold | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
 | -I_Z-/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0096 |  | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Settling after a supply ramp: \|V_X - V_Y\| below 5 mV and load midpoint within 10 mV of VMID | at most 50 | 10.067 | us | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Settling after a supply ramp: \|V_X - V_Y\| below 5 mV and load midpoint within 10 mV of VMID | at most 50 | 10.066 | us | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
 | Quiescent power, bias input included, Y at VMID | at most 0.7 | 0.65156 | mW | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
 | Output current noise at 10 kHz, estimated from .noise | at most 20 | 20.766 | pA/rtHz | ff_hot | missed on the schematic (stretch) | extracted follower, x_buffer, z_mirror; schematic rest |
-| Largest model error on DC load current over all 64 trim codes | at most 127 |  | nA |  | not measured | not measured |
-| Failed checks of the self-checking trim bench around the model | at most 0 |  |  |  | not measured | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  | not measured | not measured |
-| Router violations after the stock flow | at most 0 |  |  |  | not measured | not measured |
-| Setup slack at the slow corner, 5 percent derate | at least 0 |  | ns |  | not measured | not measured |
-| Hold slack at the slow corner, 5 percent derate | at least 0 |  | ns |  | not measured | not measured |
-| Setup slack at the fast corner, 5 percent derate | at least 0 |  | ns |  | not measured | not measured |
-| Hold slack at the fast corner, 5 percent derate | at least 0 |  | ns |  | not measured | not measured |
+| Largest model error on DC load current over all 64 trim codes | at most 127 | 0.036679 | nA | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Failed checks of the self-checking trim bench around the model | at most 0 | 0 |  | tt | met | configured |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | met | configured |
+| Router violations after the stock flow | at most 0 | 0 |  | tt | met | configured |
+| Setup slack at the slow corner, 5 percent derate | at least 0 | 57.169 | ns | tt | met | configured |
+| Hold slack at the slow corner, 5 percent derate | at least 0 | 0.974 | ns | tt | met | configured |
+| Setup slack at the fast corner, 5 percent derate | at least 0 | 58.877 | ns | tt | met | configured |
+| Hold slack at the fast corner, 5 percent derate | at least 0 | 0.2744 | ns | tt | met | configured |
 | Least DAC output resistance at X over codes 0, 32 and 63 and X = VMID +/- 0.4 V | at least 4 | 25.06 | MOhm | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| X loop unity-gain frequency at Y = VMID, 10 pF on X | at least 1 | 2.232 | MHz | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Largest over smallest X loop unity-gain frequency over Y = VMID and VMID +/- 0.4 V | at most 1.5 | 1.2421 |  | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| X loop gain magnitude at 50 kHz, Y = VMID, 10 pF on X | at least 40 | 43.762 |  | ss_cold | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| X loop unity-gain frequency at Y = VMID, 10 pF on X | at least 1 | 2.2369 | MHz | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Largest over smallest X loop unity-gain frequency over Y = VMID and VMID +/- 0.4 V | at most 1.5 | 1.242 |  | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| X loop gain magnitude at 50 kHz, Y = VMID, 10 pF on X | at least 40 | 43.64 |  | ss_cold | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
 | Drift and returned-load runs whose DAC pins did not carry the code found at 27 C | at most 0 | 0 |  | tt temp=27 vdd=1.8 sample 1 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Untrimmed DC load current repeated after the drift runs, less the first reading | at most 1 | 0.074 | nA | ff_hot temp=27 vdd=1.8 sample 13 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Untrimmed DC load current repeated after the drift runs, less the first reading | at most 1 | 0.075 | nA | ff_hot temp=27 vdd=1.8 sample 13 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Largest model error on the DC current of the ZN pin over all 64 Z- codes, load centre returned to VMID | at most 127 | 0.096683 | nA | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
 <!-- end of results of giant_balance -->
 
 The whole of `.ci/run` on that clone, with all four configurations and the
 lock compared, took 6 min 25 s on 8 cores and 42 min 56 s of user time
 (`time bash .ci/run`). For the two
 printed-only rows the sign-off table gives the first sample, so their range is
-given here: 16 to 2223 nA before trim, and 11 to 167 nA of drift.
+given here: 6.5 to 2367 nA before trim, and 9.1 to 182 nA of drift.
 
 Each drawn cell has a configuration of its own, whose block bench runs on the
 extracted cell alone at the same three corners.
 
 <!-- results of follower: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of b3973e5 with ../shared beside it, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
+Figures from `signoff run in .ci/run on a clean clone of 1ccc153, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -139,7 +140,7 @@ Figures from `signoff run in .ci/run on a clean clone of b3973e5 with ../shared 
 <!-- end of results of follower -->
 
 <!-- results of x_buffer: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of b3973e5 with ../shared beside it, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
+Figures from `signoff run in .ci/run on a clean clone of 1ccc153, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -147,7 +148,7 @@ Figures from `signoff run in .ci/run on a clean clone of b3973e5 with ../shared 
 <!-- end of results of x_buffer -->
 
 <!-- results of z_mirror: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of b3973e5 with ../shared beside it, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
+Figures from `signoff run in .ci/run on a clean clone of 1ccc153, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|

@@ -217,6 +217,15 @@ same amount for each of the four groups (X buffer pmos, X buffer nmos, Z-
 mirror nmos, Z- mirror pmos), so no single group is left to enlarge. A larger
 gate area on the X buffer units loads drive and gate_n inside the X loop.
 
+The Miller capacitor's redraw as four plates changed the order of the devices
+in the extracted x_buffer, and with it every mismatch draw. On the new draw the
+whole run (`.ci/run` on a clean clone of 1ccc153) gives 0.546 percent worst at
+tt, 0.735 at ff_hot and 0.9998 at ss_cold, so the row is met, but by
+0.0002 percent. No device that sets the matching changed. The ss_cold samples
+have a mean of 0.53 percent and a sigma of 0.23 percent, so about 2 percent of
+parts are expected over 1 percent there, and another draw can miss the row
+again, as the earlier one did with 1.34 percent.
+
 ### Trim settling and the search clock
 
 A 16 LSB step of the X code (32 to 48, the largest step of a search) on the
