@@ -208,7 +208,7 @@ nothing.
 ### Macro
 
 <!-- specification of giant_balance: written by doc/datasheet_results.py -->
-Figures from `.ci/run on a clean clone of 1ccc153, 2026-12-25`.
+Figures from `.ci/run on a clean clone of 4a4a243, 2026-12-25`.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
@@ -266,7 +266,7 @@ corner, and another mismatch draw of the same design gave 1.34 percent.
 ### Drawn cells
 
 <!-- specification of follower: written by doc/datasheet_results.py -->
-Figures from `.ci/run on a clean clone of 1ccc153, 2026-12-25`.
+Figures from `.ci/run on a clean clone of 4a4a243, 2026-12-25`.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
@@ -274,7 +274,7 @@ Figures from `.ci/run on a clean clone of 1ccc153, 2026-12-25`.
 <!-- end of specification of follower -->
 
 <!-- specification of x_buffer: written by doc/datasheet_results.py -->
-Figures from `.ci/run on a clean clone of 1ccc153, 2026-12-25`.
+Figures from `.ci/run on a clean clone of 4a4a243, 2026-12-25`.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
@@ -282,7 +282,7 @@ Figures from `.ci/run on a clean clone of 1ccc153, 2026-12-25`.
 <!-- end of specification of x_buffer -->
 
 <!-- specification of z_mirror: written by doc/datasheet_results.py -->
-Figures from `.ci/run on a clean clone of 1ccc153, 2026-12-25`.
+Figures from `.ci/run on a clean clone of 4a4a243, 2026-12-25`.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
