@@ -2,7 +2,6 @@
 """Specification tables of the datasheet"""
 import csv
 import fnmatch
-import math
 import re
 import sys
 import tomllib
@@ -12,8 +11,6 @@ import results
 
 START = "<!-- specification of {}: written by doc/datasheet_results.py -->"
 END = "<!-- end of specification of {} -->"
-MODEL_START = "<!-- model records: written by doc/datasheet_results.py -->"
-MODEL_END = "<!-- end of model records -->"
 PENDING = Path("signoff/pending")
 PROJECT = "giant_balance"
 
@@ -185,64 +182,6 @@ def block(config, source, run_name):
     return "\n".join(lines)
 
 
-def read_numbers(path, header):
-    """Rows of a model record CSV, numbers where the column is not dac."""
-    if not path.exists():
-        raise SystemExit(f"{path} is missing")
-    with open(path, newline="") as stream:
-        reader = csv.DictReader(stream)
-        if reader.fieldnames != header:
-            raise SystemExit(f"{path} does not start with {','.join(header)}")
-        rows = []
-        for row in reader:
-            try:
-                rows.append({key: row[key] if key == "dac" else float(row[key]) for key in header})
-            except (TypeError, ValueError):
-                raise SystemExit(f"unreadable row in {path}: {row}")
-            if not all(math.isfinite(value) for key, value in rows[-1].items() if key != "dac"):
-                raise SystemExit(f"a value in {path} is not finite: {row}")
-    if not rows:
-        raise SystemExit(f"{path} has no rows")
-    return rows
-
-
-def worst(rows, key, by_magnitude=False):
-    """The row with the largest value of key, or of its magnitude."""
-    return max(rows, key=lambda row: abs(row[key]) if by_magnitude else row[key])
-
-
-def model_block(folder, run_name):
-    thd = read_numbers(folder / "thd.csv", ["amplitude_ua", "frequency_hz", "thd_db"])
-    linearity = read_numbers(folder / "linearity.csv", ["dac", "code", "model_na", "dnl_lsb", "inl_lsb"])
-    lines = [f"Figures from `{run_name}`, on the model alone.", "",
-             "| Record | Figure | Unit | Where | Source |", "|---|---|---|---|---|"]
-
-    # distortion over amplitude at 50 kHz, and over frequency at 100 uA
-    sweeps = [
-        ([row for row in thd if abs(row["frequency_hz"] - 50e3) < 1], "amplitude_ua", 1,
-         "Largest load-current THD at 50 kHz, {:g} to {:g} uA peak", "{:g} uA peak"),
-        ([row for row in thd if abs(row["amplitude_ua"] - 100) < 0.01], "frequency_hz", 1e-3,
-         "Largest load-current THD at 100 uA peak, {:g} to {:g} kHz", "{:g} kHz"),
-    ]
-    for rows, column, scale, about, where in sweeps:
-        if not rows:
-            raise SystemExit(f"{folder}/thd.csv has no sweep for: {about}")
-        values = [row[column] * scale for row in rows]
-        top = worst(rows, "thd_db")
-        lines.append(f"| {about.format(min(values), max(values))} | {top['thd_db']:.1f} | dB | "
-                     f"tt, {where.format(top[column] * scale)} | model |")
-
-    # DAC linearity
-    for dac, name in (("x", "X"), ("zn", "Z-")):
-        rows = [row for row in linearity if row["dac"] == dac]
-        if len(rows) != 64:
-            raise SystemExit(f"{folder}/linearity.csv holds {len(rows)} codes of the {dac} DAC, not 64")
-        for key, label in (("dnl_lsb", "DNL"), ("inl_lsb", "INL")):
-            top = worst(rows, key, by_magnitude=True)
-            lines.append(f"| Largest \\|{label}\\| of the {name} DAC | {abs(top[key]):.3g} | LSB | tt, code {top['code']:g} | model |")
-    return "\n".join(lines)
-
-
 def write(document, start, end, body):
     text = document.read_text()
     if start not in text or end not in text:
@@ -251,24 +190,17 @@ def write(document, start, end, body):
 
 
 def main():
-    usage = ("usage: doc/datasheet_results.py CONFIG SPEC_FOLDER|RESULTS_DOCUMENT RUN_NAME DOCUMENT\n"
-             "       doc/datasheet_results.py --model MODEL_FOLDER RUN_NAME DOCUMENT")
+    usage = "usage: doc/datasheet_results.py CONFIG SPEC_FOLDER|RESULTS_DOCUMENT RUN_NAME DOCUMENT"
     if len(sys.argv) != 5:
         raise SystemExit(usage)
-    first, source, run_name, document = sys.argv[1], Path(sys.argv[2]), sys.argv[3], Path(sys.argv[4])
+    config, source, run_name, document = sys.argv[1], Path(sys.argv[2]), sys.argv[3], Path(sys.argv[4])
     if not source.exists():
         raise SystemExit(f"{source} is missing")
 
-    # model records
-    if first == "--model":
-        print(f"writing the model records of {source} into {document}")
-        write(document, MODEL_START, MODEL_END, model_block(source, run_name))
-        return
-
     # specification rows of one configuration
-    stem = Path(first).stem
+    stem = Path(config).stem
     print(f"writing the specification of {stem} from {source} into {document}")
-    write(document, START.format(stem), END.format(stem), block(first, source, run_name))
+    write(document, START.format(stem), END.format(stem), block(config, source, run_name))
 
 
 if __name__ == "__main__":

@@ -104,9 +104,11 @@ A production trim runs these steps:
    with the sign of the ZN pin current.
 5. Read trim and ztrim, and store them if at_limit is low.
 
-A 16 LSB code step, the largest of a search, settles within 10 nA in 0.25 us
-at ss_cold (design notes, trim settling and the search clock). The trim bench
-clocks the register at 2 MHz and meets the 500 nA limit with that timing. A
+A 16 LSB code step, the largest of a search, settled within 10 nA in 0.25 us
+at ss_cold in a transient run outside CI with the codes on voltage sources
+(design notes, Trim settling and the search clock). The trim bench clocks the
+register at 2 MHz, and the trim rows in the table below meet the 500 nA limit
+with that timing. A
 slower clock is always allowed. Your comparator must
 resolve the sign of currents well below one LSB (127 nA), because the residual
 after trim is set by where the sign changes.
@@ -114,8 +116,9 @@ after trim is set by where the sign changes.
 at_limit means the offset lies outside the DAC range of about +/- 4 uA, or the
 sign never changed (an open load or a stuck comparator). Reject such a part.
 Over 200 mismatch samples at tt the X searches ended between codes 15 and 50
-and the Z- searches between 18 and 47, with none at a limit (`doc/trim_yield.md`,
-`make trim-yield at 59ee2b1`).
+and the Z- searches between 18 and 47, with none at a limit (Trim yield document,
+`make trim-yield at 59ee2b1`, on the extracted drawn cells and the other
+cells as schematics).
 
 In the field, hold load high with the stored codes on code_in. Both DACs take
 the codes with no clock edge, so the electrodes see the trimmed current even
@@ -199,7 +202,6 @@ The Source column says what each figure was simulated on:
 | trim_sar RTL around the model | The trim register's RTL in a self-checking testbench around the real-number model |
 | trim_sar RTL | The trim register's RTL alone |
 | trim_sar routed by the stock flow | The trim register on sky130_fd_sc_hd after the stock OpenROAD flow |
-| model | A record of the real-number model alone (model records) |
 
 A status of open marks a row that stands in the project's list of open items,
 given with its reason under the table. A stretch row is printed and gates
@@ -291,25 +293,17 @@ Figures from `.ci/run on a clean clone of 4a4a243, 2026-12-25`.
 
 ### Model records
 
-These records are too long for a sign-off run and are made on the model alone
-(`doc/model_records.md`). The model takes its DAC weights from the DAC alone
-without mismatch, so its DNL and INL show the systematic error of the weights
-only, and the trim rows above cover the spread of real parts. The THD limit
-applies at 50 kHz. At 100 uA peak the model's THD rises with frequency and
-passes -46 dB near 100 kHz (`make model-thd at 94e8ae3`).
-
-<!-- model records: written by doc/datasheet_results.py -->
-Figures from `make linearity and make model-thd at 94e8ae3, 2026-12-25`, on the model alone.
-
-| Record | Figure | Unit | Where | Source |
-|---|---|---|---|---|
-| Largest load-current THD at 50 kHz, 10 to 125 uA peak | -51.1 | dB | tt, 125 uA peak | model |
-| Largest load-current THD at 100 uA peak, 1 to 200 kHz | -39.4 | dB | tt, 200 kHz | model |
-| Largest \|DNL\| of the X DAC | 0.0002 | LSB | tt, code 8 | model |
-| Largest \|INL\| of the X DAC | 0.0001 | LSB | tt, code 1 | model |
-| Largest \|DNL\| of the Z- DAC | 0.0002 | LSB | tt, code 8 | model |
-| Largest \|INL\| of the Z- DAC | 0.0001 | LSB | tt, code 1 | model |
-<!-- end of model records -->
+Records too long for a sign-off run are made on the model alone and kept in
+the Model records document, which `make linearity` and `make model-thd` write
+again. In `make linearity and make model-thd at 94e8ae3`, with parameters from
+the extracted follower, x_buffer and z_mirror and the schematic bias, cm_loop
+and trim_dac at tt, both DACs are monotonic with DNL and INL below 0.001 LSB.
+The model takes its DAC weights from the DAC alone without mismatch, so these
+show the systematic error of the weights only, and the trim rows above cover
+the spread of real parts. The model's THD at 50 kHz rises from -63.1 dB at
+10 uA peak to -51.1 dB at 125 uA peak. At 100 uA peak it rises with frequency,
+to -45.3 dB at 100 kHz (above the -46 dB that the limit sets at 50 kHz) and
+-39.4 dB at 200 kHz.
 
 To write these tables again after a run, give each configuration its spec
 folder and the run's name:
@@ -318,7 +312,6 @@ folder and the run's name:
 for name in giant_balance follower x_buffer z_mirror; do
   python3 doc/datasheet_results.py signoff/$name.toml build/signoff/$name/spec "RUN" doc/datasheet.md
 done
-python3 doc/datasheet_results.py --model build/model "RUN" doc/datasheet.md
 ```
 
 In place of a spec folder the script also reads the results table of a

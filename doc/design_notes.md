@@ -231,7 +231,7 @@ again, as the earlier one did with 1.34 percent.
 A 16 LSB step of the X code (32 to 48, the largest step of a search) on the
 floating load at ss_cold settles within 10 nA of its final DC load current in
 0.25 us, and a 16 LSB step of the Z- code on the returned load settles the ZN
-pin current within 10 nA in 0.065 us (a hand-run transient with the codes on
+pin current within 10 nA in 0.065 us (a transient outside CI with the codes on
 voltage sources). The SAR is clocked at 0.5 us, twice the slower settling.
 Each DC reading opens 0.8 us after its code or load step and closes at 1 us,
 and 1.8 us after a supply step. A trim bench run on the drawn cells takes
@@ -317,8 +317,7 @@ to within 0.1 percent), with the two columns joined by a metal3 strap between
 the bottom plates and a metal4 bar above the array. The cell grew to
 158.9 x 102.8 um. On the extracted cells the stability bench then gave 61.6
 degrees at ff_hot and 76.2 at ss_cold, with 43.6 of loop gain at 50 kHz at
-ss_cold (`signoff sim ... stability` at each corner on the lead_mim branch,
-before its merge), against 61.7, 76.2 and 43.8 before.
+ss_cold (`signoff sim ... stability` at each corner at 02560e5), against 61.7, 76.2 and 43.8 before.
 
 ## Real-number model
 
@@ -330,8 +329,10 @@ the Z- mirror's (27 MHz at tt), taken from the lag of -I_ZN behind I_ZP at
 output pair also carries the Miller capacitor's current, so the ZP path has no
 pole. The model bench at tt gave 0.037 nA of error on the load current and
 0.097 nA on the ZN pin current (`signoff sim ... model --corner tt` at
-94e8ae3), and its THD at 50 kHz and 100 uA peak reads -51.3 dB against the
-transistors' -52.3 dB.
+94e8ae3, extracted follower, x_buffer and z_mirror with the other cells as
+schematics), and its THD at 50 kHz and 100 uA peak reads -51.3 dB against the
+transistors' -52.3 dB (thd row, `.ci/run` at
+4a4a243).
 
 - ngspice's `sw` switch reads as open in an ac analysis even where the
   operating point has it closed, so the first returned-load ac run gave
