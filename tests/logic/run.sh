@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # known answers of the trim-logic measurements
-cd "$(dirname "$0")/.."
+cd "$(dirname "$0")/../.."
 cases=tests/cases
 out=build/tests/logic
 mkdir -p "$out"
