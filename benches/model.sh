@@ -72,7 +72,7 @@ python3 benches/model_figures.py parameters "$SIGNOFF_DIR/model_dac.log" "$SIGNO
 
 # run the model at the same 128 points under Icarus
 echo "model: running the model over both code sweeps"
-iverilog -g2012 -DSUPPLY="$SIGNOFF_VDD" -I "$SIGNOFF_DIR" -o "$SIGNOFF_DIR/model_codes.vvp" \
+iverilog -g2012 -DSUPPLY="$SIGNOFF_VDD" -I "$SIGNOFF_DIR" -I benches -o "$SIGNOFF_DIR/model_codes.vvp" \
   benches/model_codes.sv model/giant_balance_model.sv
 vvp -n "$SIGNOFF_DIR/model_codes.vvp" > "$SIGNOFF_DIR/model_codes.txt"
 python3 benches/model_figures.py compare "$SIGNOFF_DIR/model_whole.log" "$SIGNOFF_DIR/model_codes.txt" \
@@ -80,7 +80,7 @@ python3 benches/model_figures.py compare "$SIGNOFF_DIR/model_whole.log" "$SIGNOF
 
 # distortion of the model at 50 kHz and 100 uA peak
 echo "model: running the model at 50 kHz and 100 uA peak"
-iverilog -g2012 -DSUPPLY="$SIGNOFF_VDD" -I "$SIGNOFF_DIR" -o "$SIGNOFF_DIR/model_thd.vvp" \
+iverilog -g2012 -DSUPPLY="$SIGNOFF_VDD" -I "$SIGNOFF_DIR" -I benches -o "$SIGNOFF_DIR/model_thd.vvp" \
   benches/model_thd.sv model/giant_balance_model.sv
 vvp -n "$SIGNOFF_DIR/model_thd.vvp" +amplitude=100e-6 +frequency=50e3 +samples=256 +periods=2 \
   > "$SIGNOFF_DIR/model_thd.txt"

@@ -2,26 +2,7 @@
 `timescale 1ns/1ps
 
 module model_codes;
-  real vdd = `SUPPLY;
-  real vss = 0.0;
-  real vmid = `SUPPLY / 2.0;
-  real y = `SUPPLY / 2.0;
-  real ibias = 10e-6;
-  logic [5:0] trim = 6'd32;
-  logic [5:0] ztrim = 6'd32;
-  logic returned = 1'b0;
-  real x;
-  real i_x;
-  real i_zp;
-  real i_zn;
-  real i_load;
-
-  giant_balance_model #(
-`include "model_parameters.svh"
-  ) model (
-    .vdd, .vss, .vmid, .y, .ibias, .trim, .ztrim, .returned,
-    .x, .i_x, .i_zp, .i_zn, .i_load
-  );
+`include "model_harness.svh"
 
   // Each code settles for 2 us, about 30 time constants of the X loop.
   initial begin

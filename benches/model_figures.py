@@ -325,7 +325,8 @@ def largest_magnitude(values):
 def simulate(testbench, parameters_folder, supply, arguments=()):
     """Compile and run a model testbench with the bench's parameters under Icarus."""
     binary = Path(parameters_folder) / (Path(testbench).stem + ".vvp")
-    subprocess.run(["iverilog", "-g2012", f"-DSUPPLY={supply}", "-I", str(parameters_folder), "-o", str(binary),
+    subprocess.run(["iverilog", "-g2012", f"-DSUPPLY={supply}", "-I", str(parameters_folder),
+                    "-I", str(Path(__file__).parent), "-o", str(binary),
                     testbench, "model/giant_balance_model.sv"], check=True)
     done = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True)
     if done.returncode != 0 or "error" in done.stdout.lower():

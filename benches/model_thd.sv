@@ -2,19 +2,7 @@
 `timescale 1ns/1ps
 
 module model_thd;
-  real vdd = `SUPPLY;
-  real vss = 0.0;
-  real vmid = `SUPPLY / 2.0;
-  real y = `SUPPLY / 2.0;
-  real ibias = 10e-6;
-  logic [5:0] trim = 6'd32;
-  logic [5:0] ztrim = 6'd32;
-  logic returned = 1'b0;
-  real x;
-  real i_x;
-  real i_zp;
-  real i_zn;
-  real i_load;
+`include "model_harness.svh"
 
   real amplitude;
   real frequency;
@@ -22,13 +10,6 @@ module model_thd;
   real sample_ns;
   int samples;
   int periods;
-
-  giant_balance_model #(
-`include "model_parameters.svh"
-  ) model (
-    .vdd, .vss, .vmid, .y, .ibias, .trim, .ztrim, .returned,
-    .x, .i_x, .i_zp, .i_zn, .i_load
-  );
 
   // Step the input half a model step after the model, so the two never race,
   // and sample whole periods after 10 us and one period of settling.
