@@ -6,14 +6,6 @@ set strip 0.6
 
 source [file join [file dirname [info script]] shapes.tcl]
 
-# Drop a via1 whose metal1 pad runs along the wire below (v or h)
-proc via1 {x y {dir v}} {
-    if {$dir eq "v"} { set hx 0.13; set hy 0.16 } else { set hx 0.16; set hy 0.13 }
-    rect metal1 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 # Draw a horizontal metal2 line through y
 proc hline {y x1 x2} { rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}] }
 

@@ -5,14 +5,6 @@ set xc 67.5
 
 source [file join [file dirname [info script]] shapes.tcl]
 
-# Drop a via1 with its metal1 along a strip (v) or a gate bar (h)
-proc via1 {x y {dir v}} {
-    if {$dir eq "v"} { set dx 0.13; set dy 0.16 } else { set dx 0.16; set dy 0.13 }
-    rect metal1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 # Stack vias from metal1 to metal3
 proc stack {x y {dir v}} {
     via1 $x $y $dir
