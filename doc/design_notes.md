@@ -323,7 +323,10 @@ ss_cold (`signoff sim ... stability` at each corner at 02560e5), against 61.7, 7
 
 The model's DAC paths take their DC gain from a 4 uA test current injected into
 X on the floating load and into ZN on the returned load, at code 32, so the
-64-code sweeps stay an independent check of the model. The one transfer pole is
+64-code sweeps stay an independent check of the model's DAC paths. The two
+offsets are the sweeps' own points at code 32, so the model's error there is
+zero by construction, and the other 63 codes of each sweep check the bit
+weights and gains. The one transfer pole is
 the Z- mirror's (27 MHz at tt), taken from the lag of -I_ZN behind I_ZP at
 1 MHz. I_ZP itself leads I_X by about 1.2 degrees at 100 kHz, because the
 output pair also carries the Miller capacitor's current, so the ZP path has no
