@@ -78,7 +78,7 @@ The sizes are the cells' outlines as `make layout` prints them.
 ## Results
 
 <!-- results of giant_balance: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of 4a4a243, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
+Figures from `signoff run in .ci/run on a clean clone of 232a492, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -123,8 +123,8 @@ Figures from `signoff run in .ci/run on a clean clone of 4a4a243, with the locke
 <!-- end of results of giant_balance -->
 
 The whole of `.ci/run` on that clone, with an empty HOME, all four
-configurations and the lock compared, took 15 min 9 s on 8 cores and
-75 min 51 s of user time (`time bash .ci/run`), and every configuration ended
+configurations and the lock compared, took 14 min 48 s on 8 cores and
+71 min 13 s of user time (`time bash .ci/run`), and every configuration ended
 SIGNOFF PASS. For the two
 printed-only rows the sign-off table gives the first sample, so their range is
 given here: 6.5 to 2367 nA before trim, and 9.1 to 182 nA of drift.
@@ -133,7 +133,7 @@ Each drawn cell has a configuration of its own, whose block bench runs on the
 extracted cell alone at the same three corners.
 
 <!-- results of follower: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of 4a4a243, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
+Figures from `signoff run in .ci/run on a clean clone of 232a492, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -141,7 +141,7 @@ Figures from `signoff run in .ci/run on a clean clone of 4a4a243, with the locke
 <!-- end of results of follower -->
 
 <!-- results of x_buffer: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of 4a4a243, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
+Figures from `signoff run in .ci/run on a clean clone of 232a492, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -149,7 +149,7 @@ Figures from `signoff run in .ci/run on a clean clone of 4a4a243, with the locke
 <!-- end of results of x_buffer -->
 
 <!-- results of z_mirror: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of 4a4a243, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
+Figures from `signoff run in .ci/run on a clean clone of 232a492, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|

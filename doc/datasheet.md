@@ -210,7 +210,7 @@ nothing.
 ### Macro
 
 <!-- specification of giant_balance: written by doc/datasheet_results.py -->
-Figures from `.ci/run on a clean clone of 4a4a243, 2026-12-25`.
+Figures from `.ci/run on a clean clone of 232a492, 2026-12-25`.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
@@ -268,7 +268,7 @@ corner, and another mismatch draw of the same design gave 1.34 percent.
 ### Drawn cells
 
 <!-- specification of follower: written by doc/datasheet_results.py -->
-Figures from `.ci/run on a clean clone of 4a4a243, 2026-12-25`.
+Figures from `.ci/run on a clean clone of 232a492, 2026-12-25`.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
@@ -276,7 +276,7 @@ Figures from `.ci/run on a clean clone of 4a4a243, 2026-12-25`.
 <!-- end of specification of follower -->
 
 <!-- specification of x_buffer: written by doc/datasheet_results.py -->
-Figures from `.ci/run on a clean clone of 4a4a243, 2026-12-25`.
+Figures from `.ci/run on a clean clone of 232a492, 2026-12-25`.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
@@ -284,7 +284,7 @@ Figures from `.ci/run on a clean clone of 4a4a243, 2026-12-25`.
 <!-- end of specification of x_buffer -->
 
 <!-- specification of z_mirror: written by doc/datasheet_results.py -->
-Figures from `.ci/run on a clean clone of 4a4a243, 2026-12-25`.
+Figures from `.ci/run on a clean clone of 232a492, 2026-12-25`.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
