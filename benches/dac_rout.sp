@@ -13,8 +13,10 @@
 
 * supply and bias
 vsupply vdd 0 {vdd}
-ireference vdd ibias 10u
-xbias vdd 0 ibias ib_follower ib_xbuffer ib_zmirror ib_cmloop ib_dac ib_zdac bias
+vbias_supply bias_supply vdd 0
+.include bias_source.inc
+renable vdd enable 1k
+xbias vdd 0 ibias ib_follower ib_xbuffer ib_zmirror ib_cmloop ib_dac ib_zdac enable enable_n bias
 
 * stand-in loads for the other bias outputs
 xload_follower ib_follower ib_follower vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -39,7 +41,7 @@ rcode5 code5 trim5 1k
 
 * dac with x held by a source
 vx x 0 {vdd/2+offset}
-xdac vdd 0 x trim0 trim1 trim2 trim3 trim4 trim5 ib_dac trim_dac
+xdac vdd 0 x trim0 trim1 trim2 trim3 trim4 trim5 ib_dac enable enable_n trim_dac
 
 .control
 let current = vector(9)

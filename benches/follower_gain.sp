@@ -10,7 +10,11 @@ iib ib 0 10u
 * both inputs at VMID, the signal on y
 vx x_sense 0 dc {vdd/2}
 vy y 0 dc {vdd/2} ac 1
-xdut vdd vss y x_sense drive ib follower
+xdut vdd vss y x_sense drive ib enable enable_n follower
+
+* powered up, switches held off through the driver's resistance
+renable vdd enable 1k
+renable_n vss enable_n 1k
 
 * The X loop holds drive at the gate voltage of an output pmos unit at its
 * idle current (3.75 uA), so a replica unit sets the level at each corner.

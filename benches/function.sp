@@ -9,7 +9,7 @@ vy y_source 0 dc {vdd/2} sin({vdd/2} 0.4 10k)
 ry y_source y 1k
 
 xdut vdd vss vmid_bus ibias y x zp zn trim0 trim1 trim2 trim3 trim4 trim5
-+ ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 giant_balance
++ ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 enable giant_balance
 
 * floating load with its ammeter
 vload zp load_p 0

@@ -1,7 +1,10 @@
 * supplies, references and bias
 vsupply vdd 0 {vdd}
 vground vss 0 0
-ibench vdd ibias 10u
+vbias_supply bias_supply 0 {vdd}
+.include bias_source.inc
+venable enable_source 0 {vdd}
+renable enable_source enable 1k
 vreference vmid_source 0 {vdd/2}
 rreference vmid_source vmid_bus 10
 

@@ -15,14 +15,14 @@ dac_deck="$SIGNOFF_DIR/model_dac.sp"
 whole_deck="$SIGNOFF_DIR/model_whole.sp"
 {
   echo "* giant_balance trim DACs alone at $SIGNOFF_CORNER, $SIGNOFF_TEMP C, $SIGNOFF_VDD V"
-  cat "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"
+  cat "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" benches/bias_source.inc
   sed -e "s#@VDD@#$SIGNOFF_VDD#g" benches/model_dac.cir
   echo ".end"
 } > "$dac_deck"
 {
   echo "* giant_balance model parameters and code sweeps at $SIGNOFF_CORNER, $SIGNOFF_TEMP C, $SIGNOFF_VDD V"
   cat "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" cells/giant_balance_core.spice cells/giant_balance.spice
-  cat benches/measure/loop_gain.inc
+  cat benches/measure/loop_gain.inc benches/bias_source.inc
   sed -e "s#@VDD@#$SIGNOFF_VDD#g" benches/model_whole.cir
   echo ".end"
 } > "$whole_deck"

@@ -1,8 +1,9 @@
 * supply and bias
 vsupply vdd 0 {vdd}
 vground vss 0 0
-ibench vdd ibias 10u
-xbias vdd vss ibias ib_follower ib_xbuffer ib_zmirror ib_cmloop ib_dac ib_zdac bias
+vbias_supply bias_supply vdd 0
+renable vdd enable 1k
+xbias vdd vss ibias ib_follower ib_xbuffer ib_zmirror ib_cmloop ib_dac ib_zdac enable enable_n bias
 
 * stand-in loads for the other bias outputs
 xload_follower ib_follower ib_follower vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -33,8 +34,8 @@ rzcode5 code5 ztrim5 1k
 * both outputs held at VMID, each source reads the current its DAC sources
 vx_hold x_out 0 {vdd/2}
 vzn_hold zn_out 0 {vdd/2}
-xdac vdd vss x_out trim0 trim1 trim2 trim3 trim4 trim5 ib_dac trim_dac
-xzdac vdd vss zn_out ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 ib_zdac trim_dac
+xdac vdd vss x_out trim0 trim1 trim2 trim3 trim4 trim5 ib_dac enable enable_n trim_dac
+xzdac vdd vss zn_out ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 ib_zdac enable enable_n trim_dac
 
 .control
 set num_threads=1

@@ -2,7 +2,8 @@
 * The ramps act in the closing transient only, since every op takes the dc values.
 vsupply vdd 0 dc @VDD@ pwl(0 0 1u 0 11u @VDD@)
 vground vss 0 0
-ibench vdd ibias 10u
+vbias_supply bias_supply vdd 0
+renable vdd enable 1k
 vreference vmid_source 0 dc {vdd/2} pwl(0 0 1u 0 11u {vdd/2})
 rreference vmid_source vmid_bus 10
 
@@ -45,7 +46,7 @@ rztrim5 zcode5 ztrim5 1k
 * The X loop is opened at x_sense by a series voltage probe and a shunt
 * current probe, which carry nothing outside the loop-gain runs.
 xdut vdd vss vmid_pin ibias y x x_sense zp zn cm_net cm_net trim0 trim1 trim2 trim3 trim4 trim5
-+ ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 giant_balance_core
++ ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 enable giant_balance_core
 vx_probe x x_sense dc 0 ac 0
 ix_probe 0 x dc 0 ac 0
 

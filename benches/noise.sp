@@ -8,7 +8,7 @@ vy y_source 0 dc {vdd/2} ac 1
 ry y_source y 1k
 
 xdut vdd vss vmid_bus ibias y x zp zn trim0 trim1 trim2 trim3 trim4 trim5
-+ ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 giant_balance
++ ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 enable giant_balance
 
 * load current sensed at 1 V/A
 * The load resistor's own noise sees both output resistances in series, so

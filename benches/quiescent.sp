@@ -8,7 +8,7 @@ vy y_source 0 dc {vdd/2}
 ry y_source y 1k
 
 xdut vdd vss vmid_bus ibias y x zp zn trim0 trim1 trim2 trim3 trim4 trim5
-+ ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 giant_balance
++ ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 enable giant_balance
 rload zp zn 4k
 
 * The bias input is drawn from vdd in the harness, so the supply ammeter counts it.

@@ -11,7 +11,7 @@ ry y_source y 1k
 * the reference pin carries I_X alone, so its ammeter reads it
 vx_meter vmid_bus vmid_pin 0
 xdut vdd vss vmid_pin ibias y x x_sense zp zn cm_drive cm_gate trim0 trim1 trim2 trim3 trim4 trim5
-+ ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 giant_balance_core
++ ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 enable giant_balance_core
 vx_probe x x_sense dc 0 ac 0
 ix_probe 0 x dc 0 ac 0
 vcm_probe cm_drive cm_gate dc 0 ac 0

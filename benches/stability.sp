@@ -11,7 +11,7 @@ ry y_level y 1k
 * Both loops are opened with a series voltage probe and a shunt current probe
 * (two ac runs each), so the loading on either side of the break is kept.
 xdut vdd vss vmid_bus ibias y x x_sense zp zn cm_drive cm_gate trim0 trim1 trim2 trim3 trim4 trim5
-+ ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 giant_balance_core
++ ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 enable giant_balance_core
 vx_probe x x_sense dc 0 ac 0
 ix_probe 0 x dc 0 ac 0
 vcm_probe cm_drive cm_gate dc 0 ac 0

@@ -6,7 +6,9 @@
 * supplies, reference and bias ramp together from 1 us
 vsupply vdd 0 pwl(0 0 1u 0 11u {vdd})
 vground vss 0 0
-ibench vdd ibias 10u
+vbias_supply bias_supply vdd 0
+.include bias_source.inc
+renable vdd enable 1k
 vreference vmid_source 0 pwl(0 0 1u 0 11u {vdd/2})
 rreference vmid_source vmid_bus 10
 
@@ -32,7 +34,7 @@ ry y_source y 1k
 * the reference pin carries I_X alone, so its ammeter reads it
 vx_meter vmid_bus vmid_pin 0
 xdut vdd vss vmid_pin ibias y x zp zn trim0 trim1 trim2 trim3 trim4 trim5
-+ ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 giant_balance
++ ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 enable giant_balance
 
 * floating load in two halves for its midpoint
 vload zp load_p 0

@@ -1,14 +1,15 @@
 * supplies, references and bias
 vsupply vdd 0 pwl(0 @VDD@ 1u @VDD@)
 vground vss 0 0
-ibench vdd ibias 10u
+vbias_supply bias_supply vdd 0
+renable vdd enable 1k
 breference vmid_source 0 v = v(vdd) / 2
 rreference vmid_source vmid_bus 10
 by y_source 0 v = v(vdd) / 2
 ry y_source y 1k
 
 xdut vdd vss vmid_bus ibias y x zp zn trim0 trim1 trim2 trim3 trim4 trim5
-+ ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 giant_balance
++ ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 enable giant_balance
 
 * load with pin ammeters
 vload zp load_p 0

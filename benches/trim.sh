@@ -49,6 +49,7 @@ deck="$SIGNOFF_DIR/trim.sp"
 {
   echo "* giant_balance offset trim at $SIGNOFF_CORNER, seed ${SIGNOFF_SEED:-none}"
   cat "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" cells/giant_balance_core.spice cells/giant_balance.spice
+  cat benches/bias_source.inc
   sed -e "s#@SAR_LIBRARY@#$library#" -e "s#@TEMP@#$SIGNOFF_TEMP#" -e "s#@VDD@#$SIGNOFF_VDD#g" \
       -e "s#@MAX_STEP@#$max_step#g" -e "$timeline" benches/trim.cir
   echo ".end"

@@ -13,7 +13,11 @@ vmid vmid 0 {vdd/2}
 vfeed_p feed_p 0 {vdd/2}
 vfeed_n feed_n 0 {vdd/2}
 
-xdut vdd vss drive x zp feed_p feed_n ib x_buffer
+xdut vdd vss drive x zp feed_p feed_n ib enable enable_n x_buffer
+
+* powered up, switches held off through the driver's resistance
+renable vdd enable 1k
+renable_n vss enable_n 1k
 
 * X into 4 kOhm, I_X read by the ammeter
 rx x x_return 4k

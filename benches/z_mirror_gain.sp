@@ -20,7 +20,11 @@ iload_unit vdd cm_gate 2.5u
 bfeed_p vdd feed_p i = {sqrt((peak / 2 * sin(2 * pi * freq * time)) ^ 2 + idle ^ 2) + peak / 2 * sin(2 * pi * freq * time)}
 bfeed_n feed_n vss i = {sqrt((peak / 2 * sin(2 * pi * freq * time)) ^ 2 + idle ^ 2) - peak / 2 * sin(2 * pi * freq * time)}
 
-xdut vdd vss feed_p feed_n zn cm_gate ib z_mirror
+xdut vdd vss feed_p feed_n zn cm_gate ib enable enable_n z_mirror
+
+* powered up, switches held off through the driver's resistance
+renable vdd enable 1k
+renable_n vss enable_n 1k
 
 * Z- returned to VMID through 2 kOhm
 vzn_meter zn zn_return 0

@@ -1,12 +1,21 @@
 * common-mode sense and amplifier
 
-.subckt cm_loop vdd vss vmid zp zn cm_drive ib
+.subckt cm_loop vdd vss vmid zp zn cm_drive ib enable enable_n
 
 * midpoint sense, 257 kOhm a side, 206 kOhm with resistors low at -40 C
 xrp1 zp sp vss sky130_fd_pr__res_high_po w=0.35 l=128
-xrp2 sp mid vss sky130_fd_pr__res_high_po w=0.35 l=128
+xrp2 sp mid_p vss sky130_fd_pr__res_high_po w=0.35 l=128
 xrn1 zn sn vss sky130_fd_pr__res_high_po w=0.35 l=128
-xrn2 sn mid vss sky130_fd_pr__res_high_po w=0.35 l=128
+xrn2 sn mid_n vss sky130_fd_pr__res_high_po w=0.35 l=128
+
+* sense cut, one transmission gate a side
+* The gates open the sense path at the midpoint when powered down, so nothing joins zp to
+* zn. The midpoint sits near vmid, where both halves of a gate conduct. A gate a side keeps
+* the two sense legs equal, and the two in series cut the path twice.
+xcut_p_n mid_p enable mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcut_p_p mid_p enable_n mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcut_n_n mid_n enable mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcut_n_p mid_n enable_n mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bypass the sense resistors, about 50 fF each
 * The bypass lifts the sense pole well above the 8 MHz crossover and loads zp and zn alike.
@@ -46,5 +55,10 @@ xncb cm_drive cm_drive llb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3
 cwire_mid mid vss 5f
 cwire_tail tail vss 5f
 cwire_drive cm_drive vss 15f
+
+* power-down, bias to vdd and load gates to vss
+xoff_ib ib enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_la la enable_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_cm_drive cm_drive enable_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends cm_loop

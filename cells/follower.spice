@@ -1,5 +1,5 @@
 * follower
-.subckt follower vdd vss y x_sense drive ib
+.subckt follower vdd vss y x_sense drive ib enable enable_n
 
 * bias reference, 5 uA a unit
 xpb1 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -32,7 +32,9 @@ xnt ntail switch_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 
 * switch threshold at half supply, about 2 uA
 xrsw1 vdd switch_ref vss sky130_fd_pr__res_high_po w=0.35 l=300
-xrsw2 switch_ref vss vss sky130_fd_pr__res_high_po w=0.35 l=300
+xrsw2 switch_ref switch_return vss sky130_fd_pr__res_high_po w=0.35 l=300
+* opens the divider when powered down, under 0.1 percent of its lower leg when on
+xoff_divider switch_return enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * nmos input pair
 xnx fold_a x_sense ntail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -56,5 +58,13 @@ xbn fold_n_bias ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd
 xbnd fold_n_bias fold_n_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbp fold_p_bias fold_n_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbpd fold_p_bias fold_p_bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+
+* power-down, pmos gates to vdd and nmos gates to vss
+xoff_ib ib enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_fold_p_bias fold_p_bias enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_fold_n_bias fold_n_bias enable_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_mirror mirror enable_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_switch_n switch_n enable_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends follower

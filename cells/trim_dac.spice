@@ -1,6 +1,6 @@
 * trim dac
 * typed out by trim_dac_netlist.py
-.subckt trim_dac vdd vss x trim0 trim1 trim2 trim3 trim4 trim5 ib
+.subckt trim_dac vdd vss x trim0 trim1 trim2 trim3 trim4 trim5 ib enable enable_n
 
 * pmos reference, 5 uA from ib
 * Units are 127 nA (w=2 l=8 lvt, 2 percent sigma). The resistor holds the cascode gate
@@ -19,6 +19,11 @@ xcopy_cascode ncas ib copy_tail vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.1
 xres_ncas ncas ngate vss sky130_fd_pr__res_high_po w=0.35 l=170
 xsref_cascode ngate ncas sref_tail vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
 xsref_source sref_tail ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
+
+* power-down, source gates and cascode gate to vdd, sink gate to vss
+xoff_pgate pgate enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_ib ib enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_ngate ngate enable_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * switch drivers
 xdriver_on_n_b0 on_b0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -10,6 +10,7 @@ N_SOURCE = (1.0, 8.0)
 N_CASCODE = (1.0, 1.0)
 INVERTER_N = (0.42, 0.25)
 INVERTER_P = (0.84, 0.25)
+OFF_SWITCH = (1.0, 0.15)
 REFERENCE_UNITS = 39
 COPY_UNITS = 8
 SINK_REFERENCE_HALVES = 16
@@ -38,7 +39,7 @@ def resistor(name, top, bottom, size):
 def build():
     lines.append("* trim dac")
     lines.append("* typed out by trim_dac_netlist.py")
-    lines.append(".subckt trim_dac vdd vss x trim0 trim1 trim2 trim3 trim4 trim5 ib")
+    lines.append(".subckt trim_dac vdd vss x trim0 trim1 trim2 trim3 trim4 trim5 ib enable enable_n")
     lines.append("")
 
     lines.append("* pmos reference, 5 uA from ib")
@@ -59,6 +60,12 @@ def build():
     resistor("res_ncas", "ncas", "ngate", RESISTOR_N)
     mos("sref_cascode", "ngate", "ncas", "sref_tail", "vss", "nfet_01v8", N_CASCODE, SINK_REFERENCE_HALVES)
     mos("sref_source", "sref_tail", "ngate", "vss", "vss", "nfet_01v8", N_SOURCE, SINK_REFERENCE_HALVES)
+    lines.append("")
+
+    lines.append("* power-down, source gates and cascode gate to vdd, sink gate to vss")
+    mos("off_pgate", "pgate", "enable", "vdd", "vdd", "pfet_01v8", OFF_SWITCH)
+    mos("off_ib", "ib", "enable", "vdd", "vdd", "pfet_01v8", OFF_SWITCH)
+    mos("off_ngate", "ngate", "enable_n", "vss", "vss", "nfet_01v8", OFF_SWITCH)
     lines.append("")
 
     lines.append("* switch drivers")

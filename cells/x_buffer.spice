@@ -1,5 +1,5 @@
 * x_buffer
-.subckt x_buffer vdd vss drive x zp feed_p feed_n ib
+.subckt x_buffer vdd vss drive x zp feed_p feed_n ib enable enable_n
 
 * bias reference, 5 uA a unit
 xib1 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -124,5 +124,18 @@ xcm2 x miller sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4
 xcm3 x miller sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4
 xcm4 x miller sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4
 xrz miller drive vss sky130_fd_pr__res_high_po w=1.41 l=24.4
+
+* power-down, pmos gates to vdd and nmos gates to vss
+* drive and gate_n get switches of their own, because the output pair and its copies
+* would otherwise hold about 15 uA each for milliseconds on the charge of those nodes.
+* The chain gates are pulled too, so the floating pair cannot join drive to gate_n.
+xoff_ib ib enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_drive drive enable vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff_gate_n gate_n enable_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_chain_p chain_p enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_chain_n chain_n enable_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_sink_ref sink_ref enable_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_cascode_p cascode_p enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_cascode_n cascode_n enable_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends x_buffer

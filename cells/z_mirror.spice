@@ -1,6 +1,6 @@
 * inverting Z- mirrors and steering
 
-.subckt z_mirror vdd vss feed_p feed_n zn cm_gate ib
+.subckt z_mirror vdd vss feed_p feed_n zn cm_gate ib enable enable_n
 
 * bias input, 4 units of 1.25 uA
 * The input is cascoded like the steering source, so both see the same drain voltage.
@@ -26,12 +26,15 @@ xpbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58
 * wider than the replica devices, so at the 25 uA standby they repeat that level at the
 * feed pins. The replica current falls at 1.62 V, which leaves feed_p about 0.11 V above
 * vmid at ss, -40 C.
-xrtop1 vdd rt vss sky130_fd_pr__res_high_po w=0.35 l=128
+* The string opens at both ends when powered down, with switches of equal on-resistance.
+xon_top replica_top enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrtop1 replica_top rt vss sky130_fd_pr__res_high_po w=0.35 l=128
 xrtop2 rt vgn vss sky130_fd_pr__res_high_po w=0.35 l=128
 xnrep vgn vgn mref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xprep vgp vgp mref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrbot1 vgp rb vss sky130_fd_pr__res_high_po w=0.35 l=128
-xrbot2 rb vss vss sky130_fd_pr__res_high_po w=0.35 l=128
+xrbot2 rb replica_bottom vss sky130_fd_pr__res_high_po w=0.35 l=128
+xon_bottom replica_bottom enable vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NMOS mirror input, holds feed_p at the replica level
 * feed_p still moves about 0.13 V over a full-scale cycle at tt, and the feed copy's
@@ -98,5 +101,16 @@ xnskc zn vbn nsk vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58
 * common-mode pole
 * cm_loop holds an equal capacitor on zp, so both outputs lag alike on a returned load
 xczn zn vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+
+* power-down, pmos gates to vdd and nmos gates to vss
+* vgp and vgn turn the common-gate inputs off, and cm_gate the steering sink.
+xoff_ib ib enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_vbp vbp enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_vbn vbn enable_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_vgp vgp enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_vgn vgn enable_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_pb pb enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_na na enable_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_cm_gate cm_gate enable_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends z_mirror

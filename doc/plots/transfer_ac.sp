@@ -10,7 +10,7 @@ ry y_source y 1k
 * the reference pin carries I_X alone, so its ammeter reads it
 vx_meter vmid_bus vmid_pin 0
 xdut vdd vss vmid_pin ibias y x zp zn trim0 trim1 trim2 trim3 trim4 trim5
-+ ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 giant_balance
++ ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 enable giant_balance
 
 * returned load with pin ammeters
 vzp_meter zp load_p 0
