@@ -4,6 +4,7 @@
   real vmid = `SUPPLY / 2.0;
   real y = `SUPPLY / 2.0;
   real ibias = 10e-6;
+  logic enable = 1'b1;
   logic [5:0] trim = 6'd32;
   logic [5:0] ztrim = 6'd32;
   logic returned = 1'b0;
@@ -16,6 +17,6 @@
   giant_balance_model #(
 `include "model_parameters.svh"
   ) model (
-    .vdd, .vss, .vmid, .y, .ibias, .trim, .ztrim, .returned,
+    .vdd, .vss, .vmid, .y, .ibias, .enable, .trim, .ztrim, .returned,
     .x, .i_x, .i_zp, .i_zn, .i_load
   );

@@ -58,6 +58,7 @@ module giant_balance_model #(
   input real vmid,
   input real y,
   input real ibias,
+  input logic enable,
   input logic [5:0] trim,
   input logic [5:0] ztrim,
   input logic returned,
@@ -184,7 +185,8 @@ module giant_balance_model #(
   // floating load. An unknown trim bit counts as 0.
   always begin
     #(STEP_NS);
-    powered = (vdd - vss > SUPPLY_MIN) && (ibias > BIAS_NOMINAL / 2.0);
+    // enable low or unknown powers down, with X resting at vmid and the pins open
+    powered = (vdd - vss > SUPPLY_MIN) && (ibias > BIAS_NOMINAL / 2.0) && (enable === 1'b1);
 
     if (!powered) begin
       was_powered = 1'b0;

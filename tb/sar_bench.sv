@@ -69,6 +69,7 @@ module sar_bench;
   real         vmid = VMID;
   real         y = VMID;
   real         ibias = 10e-6;
+  logic        enable = 1'b1;
 
   // lane results
   logic [5:0]  trim [LANES];
@@ -106,12 +107,12 @@ module sar_bench;
       );
 
       giant_balance_model #(.LOAD_OFFSET(load_offset(lane)), .ZN_OFFSET(zn_offset(lane))) model (
-        .vdd, .vss, .vmid, .y, .ibias, .trim(lane_trim), .ztrim(lane_ztrim), .returned,
+        .vdd, .vss, .vmid, .y, .ibias, .enable, .trim(lane_trim), .ztrim(lane_ztrim), .returned,
         .x, .i_x, .i_zp, .i_zn(lane_i_zn), .i_load(lane_i_load)
       );
 
       giant_balance_model #(.LOAD_OFFSET(load_offset(lane)), .ZN_OFFSET(zn_offset(lane))) reference (
-        .vdd, .vss, .vmid, .y, .ibias, .trim(reference_trim[lane]), .ztrim(reference_ztrim),
+        .vdd, .vss, .vmid, .y, .ibias, .enable, .trim(reference_trim[lane]), .ztrim(reference_ztrim),
         .returned(reference_returned), .x(ref_x), .i_x(ref_i_x), .i_zp(ref_i_zp), .i_zn(ref_i_zn),
         .i_load(ref_i_load)
       );

@@ -7,6 +7,7 @@ module model_checks;
   real vmid = 0.9;
   real y = 0.9;
   real ibias = 10e-6;
+  logic enable = 1'b1;
   logic [5:0] trim = 6'd32;
   logic [5:0] ztrim = 6'd32;
   logic returned = 1'b0;
@@ -18,7 +19,7 @@ module model_checks;
   int failed = 0;
 
   giant_balance_model #(.LOAD_OFFSET(300e-9), .ZN_OFFSET(-200e-9)) model (
-    .vdd, .vss, .vmid, .y, .ibias, .trim, .ztrim, .returned,
+    .vdd, .vss, .vmid, .y, .ibias, .enable, .trim, .ztrim, .returned,
     .x, .i_x, .i_zp, .i_zn, .i_load
   );
 
@@ -83,6 +84,17 @@ module model_checks;
     vdd = 1.8;
     #10000;
     check(near(i_load, -99.7e-6, 0.01e-6), "power up again");
+
+    // enable
+    enable = 1'b0;
+    #100;
+    check(i_load == 0.0 && i_zp == 0.0 && i_zn == 0.0 && i_x == 0.0 && x == vmid, "enable low powers down");
+    enable = 1'bx;
+    #100;
+    check(i_load == 0.0 && i_x == 0.0, "an unknown enable powers down");
+    enable = 1'b1;
+    #10000;
+    check(near(i_load, -99.7e-6, 0.01e-6), "enable high powers up with the same offset");
 
     $display("model checks: %0d failed", failed);
     $finish;
