@@ -7,7 +7,7 @@ DRAWN := follower x_buffer z_mirror
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout plots signoff test crossings trim-yield clean
+.PHONY: all cosim layout plots signoff test crossings trim-yield balance-yield clean
 
 all: cosim layout
 
@@ -56,6 +56,14 @@ crossings: all
 trim-yield: all
 	-signoff sim $(CONFIG) trim --corner tt --samples 200 --out build/trim_yield
 	python3 doc/trim_yield.py build/trim_yield "make trim-yield at $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)" doc/trim_yield.md
+
+# The balance yield uses its own seed, so it draws other parts than the sign-off
+# run, and is recorded whether it meets the aim or not.
+BALANCE_SEED := 2027
+
+balance-yield: all
+	-signoff sim $(CONFIG) transfer --corner tt,ss_cold,ff_hot --samples 100 --seed $(BALANCE_SEED) --out build/balance_yield
+	python3 doc/balance_yield.py build/balance_yield "make balance-yield at $$(git rev-parse --short HEAD), seed $(BALANCE_SEED), $$(date -u +%Y-%m-%d)" "the extracted $(DRAWN) (capacitance only), with the other cells as schematics" doc/balance_yield.md
 
 # Model records use the model alone, with parameters from one model bench run
 # at tt, and are recorded whether they pass or not.
