@@ -60,6 +60,10 @@ device nc nfet_01v8_lvt w 2 l 2 nf 2
 device nm nfet_01v8 w 3 l 6 nf 2
 device nb nfet_01v8 w 0.5 l 8 nf 1 topc 1 botc 0
 device ns nfet_01v8 w 1 l 2 nf 2 topc 1 botc 0
+device sn nfet_01v8 w 1 l 0.15 nf 1 topc 0 botc 1
+device sd nfet_01v8 w 2 l 0.15 nf 1 topc 1 botc 0
+device sp pfet_01v8 w 1 l 0.15 nf 1 topc 1 botc 0
+device sq pfet_01v8 w 1 l 0.15 nf 1 topc 0 botc 1
 set rescell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 30 nx 20 m 1 guard 0 full_metal 1]
 
 load follower_build
@@ -417,7 +421,85 @@ hline $ctop [expr {$vddright - 0.6}] [expr {$resfirst + 0.3}]
 hline $yref [expr {[lindex $unit([lindex $xsw 0],gates) 1 1] - 0.2}] [expr {$xrmid + 0.2}]
 rect metal2 [expr {$xrmid - 0.2}] $yref [expr {$xrmid + 0.2}] [expr {$ctop + 0.15}]
 via1 $xrmid $ctop
-rect metal1 [expr {$xrlast - 0.125}] $ctop [expr {$xrlast + 0.125}] [expr {$restap + 0.3}]
+set yreturn [expr {$ctop + 0.5}]
+rect metal1 [expr {$xrlast - 0.125}] $ctop [expr {$xrlast + 0.125}] $yreturn
+via1 $xrlast $yreturn
+
+# Place the power-down switches beside the nodes they pull
+puts "follower: power-down switches"
+set yenable 40.9
+set yenable_n [expr {$yT7 + 0.3}]
+place OFF.ib sq 6.5 50.0 bottom
+place OFF.fold_p_bias sp 66.5 [expr {$yT2 + 1.05}] bottom
+place OFF.fold_n_bias sn 26.5 [expr {$yN2 - 0.8}] bottom
+place OFF.mirror sn 24.5 [expr {$yN2 - 0.8}] bottom
+place OFF.switch_n sn 66.5 [expr {$yN2 - 0.8}] bottom
+place OFF.divider sd [expr {$xrlast + 0.22}] [expr {$restap + 1.3}] bottom
+
+# Take a switch gate to its enable line through a via beside the pad
+proc switchgate {tag y {via {}}} {
+    global unit
+    set g [lindex $unit($tag,gates) 0]
+    set x [expr {([lindex $g 0] + [lindex $g 1]) / 2.0}]
+    if {$via eq ""} { set via $y }
+    set pad [expr {$unit($tag,top) ne "" ? $unit($tag,top) : $unit($tag,bottom)}]
+    rect metal1 [expr {$x - 0.145}] [expr {min($via, [lindex $pad 0])}] [expr {$x + 0.145}] [expr {max($via, [lindex $pad 1])}]
+    via1 $x $via h
+    rect metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] $via
+}
+
+# Run a strip out of its diffusion to y
+proc extend {tag k y} {
+    global unit
+    set x [strip $tag $k]
+    rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$y < $unit($tag,db) ? $unit($tag,db) : $unit($tag,dt)}]
+}
+
+# Run enable and enable_n across the cell
+hline $yenable 0 $farright
+hline $yenable_n 0 $farright
+
+# Pull ib and fold_p_bias up to vdd
+set t OFF.ib
+extend $t 0 [expr {$ybar1 + 0.16}]
+via1 [strip $t 0] $ybar1
+rect metal1 [expr {[strip $t 1] - 0.115}] [expr {$unit($t,db) + 0.35}] [expr {$vddleft + 0.3}] [expr {$unit($t,db) + 0.65}]
+rect nwell 5.6 [expr {$unit($t,db) - 1.0}] [expr {$vddleft + 0.1}] [expr {$unit($t,dt) + 0.6}]
+switchgate $t $yenable
+set t OFF.fold_p_bias
+via1 [strip $t 0] $ybar2
+hline $ybar2 [expr {[strip $pd 0]}] [expr {[strip $t 0] + 0.2}]
+extend $t 1 [expr {$yT2 + 0.3}]
+switchgate $t $yenable
+
+# Pull fold_n_bias, mirror and switch_n down to vss
+set t OFF.fold_n_bias
+extend $t 1 [expr {$ybarn2 + 0.16}]
+via1 [strip $t 1] $ybarn2
+hline $ybarn2 [expr {[strip $t 1] - 0.2}] $col(fold_n_bias)
+set t OFF.mirror
+extend $t 1 [expr {$yN2 + 0.82}]
+via1 [strip $t 1] [expr {$yN2 + 0.66}]
+hline [expr {$yN2 + 0.66}] [expr {[strip $t 1] - 0.2}] [expr {$col(mirror) - 4.0}]
+set t OFF.switch_n
+extend $t 0 [expr {$yN2 + 0.82}]
+via1 [strip $t 0] [expr {$yN2 + 0.66}]
+hline [expr {$yN2 + 0.66}] [expr {$col(switch_n) - 0.3}] [expr {[strip $t 0] + 0.2}]
+via2 $col(switch_n) [expr {$yN2 + 0.66}]
+foreach t {OFF.fold_n_bias OFF.mirror} {
+    extend $t 0 [expr {$yT6 + 0.3}]
+    switchgate $t $yenable_n [expr {$yT7 + 1.05}]
+}
+extend OFF.switch_n 1 [expr {$yT6 + 0.3}]
+switchgate OFF.switch_n $yenable_n [expr {$yT7 + 1.05}]
+
+# Open the divider at its vss end
+set t OFF.divider
+extend $t 0 [expr {$unit($t,db) - 0.36}]
+via1 [strip $t 0] [expr {$unit($t,db) - 0.2}]
+rect metal2 [expr {$xrlast - 0.16}] $yreturn [expr {$xrlast + 0.16}] [expr {$unit($t,db) - 0.2}]
+extend $t 1 [expr {$restap + 0.3}]
+switchgate $t $yenable
 
 # Flatten and label the ports in the order of the subcircuit
 flatten follower
@@ -433,6 +515,8 @@ pin y metal2 [expr {$farright - 0.5}] [expr {$yy - 0.15}] $farright [expr {$yy +
 pin x_sense metal2 0 [expr {$xsensey - 0.15}] 0.5 [expr {$xsensey + 0.15}] 4
 pin drive metal3 [expr {$col(drive) - 0.2}] 0 [expr {$col(drive) + 0.2}] 0.5 5
 pin ib metal2 0 [expr {$ybar1 - 0.15}] 0.5 [expr {$ybar1 + 0.15}] 6
+pin enable metal2 0 [expr {$yenable - 0.15}] 0.5 [expr {$yenable + 0.15}] 7
+pin enable_n metal2 0 [expr {$yenable_n - 0.15}] 0.5 [expr {$yenable_n + 0.15}] 8
 
 # Write the GDS before the .mag, because saving under a path renames the cell
 select top cell
