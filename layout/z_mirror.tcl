@@ -124,6 +124,12 @@ device pbp pfet_01v8_lvt 1 4 1 top
 device pibc pfet_01v8_lvt 5 0.5 2 top
 device pib pfet_01v8_lvt 1 2 28 top
 device pstc pfet_01v8_lvt 5 0.5 4 top
+device snb nfet_01v8 1 0.15 1 bottom
+device snt nfet_01v8 1 0.15 1 top
+device spb pfet_01v8 1 0.15 1 bottom
+device spt pfet_01v8 1 0.15 1 top
+device sbot nfet_01v8 2 0.15 1 bottom
+device stop pfet_01v8 3 0.15 1 bottom
 set rescell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 32 nx 16 guard 0]
 lassign [measure $rescell metal1] rl rb rr rt
 lassign [measure $rescell xhrpoly] hl hb hr ht
@@ -433,14 +439,124 @@ for {set k 0} {$k < 15} {incr k} {
     if {$bottom} { set y1 $rbot; set y2 $rpadbot } else { set y1 $rpadtop; set y2 $rtop }
     rect metal1 [expr {[seg $k] - 0.125}] $y1 [expr {[seg [expr {$k + 1}]] + 0.125}] $y2
 }
-rect metal1 [expr {[seg 0] - 0.125}] $rpadtop [expr {[seg 0] + 0.125}] 48.6
-rect metal1 [expr {[seg 15] - 0.125}] 0.9 [expr {[seg 15] + 0.125}] $rpadbot
+rect metal1 [expr {[seg 0] - 0.125}] $rpadtop [expr {[seg 0] + 0.125}] 42.9
+via1 [seg 0] 42.75
+rect metal1 [expr {[seg 15] - 0.125}] 5.5 [expr {[seg 15] + 0.125}] $rpadbot
 
 # Join the capacitor top plate to zn and its bottom plate to the vss rail
 rect metal4 118.3 [expr {$ycap - 1.0}] [expr {$xcap + $ml + 0.5}] [expr {$ycap + 1.0}]
 via3 118.5 $ycap
 rect metal3 [expr {$xcap - 7.0}] 0.2 [expr {$xcap + 7.0}] [expr {$ycap + $mb}]
 for {set x [expr {$xcap - 6.5}]} {$x <= $xcap + 6.6} {set x [expr {$x + 1.0}]} { stack $x 0.5 }
+
+puts "z_mirror: power-down switches"
+
+# Take gate k down or up to a via1 at y
+proc gatevia {name y {k 0}} {
+    set x [finger $name $k]
+    set p [pady $name]
+    rect metal1 [expr {$x - 0.145}] [expr {min($y - 0.16, $p - 0.115)}] [expr {$x + 0.145}] [expr {max($y + 0.16, $p + 0.115)}]
+    via1 $x $y
+    return $x
+}
+
+# Run enable over the vdd rail and enable_n between the rails
+set yenable 48.0
+set yenable_n 27.1
+track $yenable 0 $width
+track $yenable_n 0 $width
+
+# Open the replica string at the vdd end
+# At l=0.15 the generator puts every second gate contact of an nf 2 device on the
+# far side, where the source strips met it, so xon_top is two nf 1 halves.
+place ON_TOP_A stop [expr {[seg 0] - 0.145}] 44.2
+place ON_TOP_B stop [expr {[seg 0] + 1.085}] 44.2
+reach ON_TOP_A {1} 49.0
+reach ON_TOP_B {1} 49.0
+via1 [strip ON_TOP_A 0] 45.5
+via1 [strip ON_TOP_B 0] 45.5
+track 45.5 [expr {[seg 0] - 0.16}] [expr {[strip ON_TOP_B 0] + 0.16}]
+rect metal2 [expr {[seg 0] - 0.16}] 42.62 [expr {[seg 0] + 0.16}] 45.63
+rect metal1 [expr {[finger ON_TOP_A 0] - 0.145}] [expr {[pady ON_TOP_A] - 0.115}] 4.8 [expr {[pady ON_TOP_A] + 0.115}]
+stack 4.6 [pady ON_TOP_A] h
+jumper 4.6 $yenable_n [pady ON_TOP_A]
+rect nwell 0.8 43.4 17.6 49.5
+
+# Tap the spur along the rail, because the notch tap is over 15 um away (LU.3)
+tap n 1.0 48.7 17.6 49.3
+
+# Open it at the vss end
+place ON_BOTTOM sbot [expr {[seg 15] - 0.145}] 3.5
+rect metal1 [expr {[strip ON_BOTTOM 1] - 0.115}] 4.35 15.7 4.65
+gatevia ON_BOTTOM 2.4
+
+# Pull vgp up inside a spur of the xpcg well
+place OFF_VGP spb 17.635 4.0
+rect nwell 17.2 3.0 20.8 6.0
+rect metal1 [expr {[strip OFF_VGP 1] - 0.115}] 4.15 21.1 4.45
+via1 [strip OFF_VGP 0] 4.75
+track 4.75 [expr {[strip OFF_VGP 0] - 0.16}] 19.65
+gatevia OFF_VGP 2.4
+
+# Bring enable down the left edge to the two switches at the bottom
+jumper 0.9 2.4 $yenable
+track 2.4 0.7 [expr {[finger OFF_VGP 0] + 0.16}]
+
+# Pull ib, vbp and pb up to the right-hand well tap
+set xoff 110.435
+place OFF_IB spb $xoff 32.0
+place OFF_VBP spt $xoff 35.7
+place OFF_PB spb $xoff 40.5
+foreach name {OFF_IB OFF_VBP OFF_PB} y {32.35 35.85 40.85} {
+    rect metal1 [expr {[strip $name 1] - 0.115}] $y 116.9 [expr {$y + 0.3}]
+}
+reach OFF_IB {0} 34.72
+via1 [strip OFF_IB 0] 34.72
+via1 [expr {[finger PIB 26] + 0.3}] $ygp h
+track $ygp [expr {[finger PIB 26] + 0.1}] [expr {[strip OFF_IB 0] + 0.2}]
+rect metal1 109.2 [expr {$yvbp - 0.115}] [expr {[strip OFF_VBP 0] + 0.115}] [expr {$yvbp + 0.115}]
+rect metal1 [expr {[strip OFF_PB 0] - 0.115}] 41.5 [expr {[strip OFF_PB 0] + 0.115}] [expr {$ypb + 0.115}]
+foreach name {OFF_IB OFF_VBP OFF_PB} y {31.1 37.5 39.3} {
+    track $y [expr {[gatevia $name $y] - 0.16}] 116.0
+    via2 115.8 $y
+}
+column 115.8 31.1 $yenable
+via2 115.8 $yenable
+
+# Pull na down onto the tie of the first dummy finger
+place OFF_NA snt 30.0 13.2
+reach OFF_NA {0} $yna
+via1 [strip OFF_NA 1] 13.45
+rect metal2 [expr {[strip OFF_NA 1] - 0.16}] $yna [expr {[strip OFF_NA 1] + 0.16}] 13.58
+set x [gatevia OFF_NA 15.0]
+rect metal2 [expr {$x - 0.16}] 15.0 [expr {$x + 0.16}] $yenable_n
+
+# Pull vbn down from the left end of the cascode gate bar
+place OFF_VBN snb 49.0 19.0
+reach OFF_VBN {0} 25.7
+rect metal1 [expr {[strip OFF_VBN 1] - 0.115}] 19.35 50.45 19.65
+rect metal1 50.2 [expr {$yvbn - 0.115}] 50.45 19.65
+rect metal1 50.2 [expr {$yvbn - 0.115}] 51.6 [expr {$yvbn + 0.115}]
+set x [gatevia OFF_VBN 17.9]
+rect metal2 [expr {$x - 0.16}] 17.9 [expr {$x + 0.16}] $yenable_n
+
+# Pull vgn down beside the left tap
+place OFF_VGN snb 18.215 32.5
+rect metal1 16.1 32.85 [expr {[strip OFF_VGN 0] + 0.115}] 33.15
+reach OFF_VGN {1} $vgn
+set x [gatevia OFF_VGN 31.6]
+rect metal2 [expr {$x - 0.16}] $yenable_n [expr {$x + 0.16}] 31.6
+
+# Pull cm_gate down above the steering sink
+place OFF_CM snb 93.85 23.4
+reach OFF_CM {1} 25.7
+via1 [strip OFF_CM 0] 23.9
+track 23.9 91.7 [expr {[strip OFF_CM 0] + 0.16}]
+column 92.0 [pady NSK] 23.9
+via2 92.0 23.9
+rect metal1 [expr {[finger OFF_CM 0] - 0.145}] [expr {[pady OFF_CM] - 0.115}] 95.46 [expr {[pady OFF_CM] + 0.115}]
+via1 95.3 [pady OFF_CM] h
+rect metal2 95.14 [pady OFF_CM] 95.46 $yenable_n
 
 puts "z_mirror: flattening and writing"
 
@@ -459,6 +575,8 @@ pin feed_n metal2 0 38.35 0.5 38.65 4
 pin zn metal3 118.3 49.0 118.7 49.7 5
 pin cm_gate metal3 91.8 0 92.2 0.5 6
 pin ib metal2 0 35.3 0.5 35.6 7
+pin enable metal2 0 [expr {$yenable - 0.15}] 0.5 [expr {$yenable + 0.15}] 8
+pin enable_n metal2 0 [expr {$yenable_n - 0.15}] 0.5 [expr {$yenable_n + 0.15}] 9
 select top cell
 puts "z_mirror: [expr {[box width] * 0.005}] x [expr {[box height] * 0.005}] um"
 # Write the GDS first, because save renames the cell after its path.
