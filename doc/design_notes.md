@@ -308,6 +308,42 @@ and 76.7 on the schematics, with the crossover at 2.27 MHz at ss_cold.
   0.16 and 0.24 percent (transfer bench at tt). A single 10-sample run does
   not resolve a change smaller than that.
 
+### Power-down switches
+
+The follower and the Z- mirror now carry the power-down switches of their
+schematics inside their old outlines, 108.25 x 55.05 um and 138.0 x 49.7 um.
+Every pull switch is placed beside the node it pulls, and no matched array,
+dummy or common-centroid order was moved. In the follower, xoff_divider sits
+above the tap ring of the switch_ref string and opens it between the last
+segment and vss. In the Z- mirror, xon_top sits in a new well spur above the
+replica string and xon_bottom below it. Both cells take enable and enable_n
+on metal2 lines across the whole cell, labelled at the left edge.
+
+| Cell | enable | enable_n |
+|---|---|---|
+| follower | y = 40.9 um, through the free top of the cascode row | y = 8.85 um, over a substrate tap strip |
+| z_mirror | y = 48.0 um, under the vdd rail | y = 27.1 um, between the vss and vdd rails |
+
+Three failures were met on the Z- mirror:
+
+- xon_top was first drawn as one nf 2 device. At l=0.15 the generator puts
+  the gate contact of the second finger on the far side of the diffusion even
+  with topc 0, and the source strips run up to vdd touched it, so LVS found
+  enable_n shorted to vdd. It is now two nf 1 halves of w=3, which LVS merges.
+- The well spur had no n-tap within 15 um of its pdiff (Magic's LU.3). A tap
+  now runs under the vdd rail along the spur.
+- The via2 at the top of the cm_gate column had 0.02 um of metal2 past it in
+  either direction (via2.4a). The metal2 now runs 0.2 um past it.
+
+The cells then pass DRC and LVS, and the planted mirror fault is still caught
+(19.7 to 20.2 percent). The extracted figures below are from
+`signoff run` on each cell's configuration at a2984d9.
+
+| Cell | Row | tt | ss_cold | ff_hot | Wiring (fF) |
+|---|---|---|---|---|---|
+| follower | follower_gain (dB) | 70.8 | 70.2 | 56.9 | 610 |
+| z_mirror | z_mirror_error (%) | 0.46 | 0.53 | 0.53 | 750 |
+
 ### Miller capacitor array
 
 The Miller capacitor was first drawn as one 47 um plate, which passes DRC and
