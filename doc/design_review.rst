@@ -149,8 +149,8 @@ the finding. Figures are in the README.
      - serious
      - A held load drives the DAC from code_in without a clock edge, and a
        clock edge while load is high stores the code.
-     - tests/logic/sar_power_up.sv (power-on reset, load held, no clock
-       edge), run by tests/run
+     - sar_bench row, whose lanes include a power-up with load held and no
+       clock edge
    * - R2-3
      - With Y at VMID the start-up row passes with a dead X loop.
      - serious
@@ -164,9 +164,8 @@ the finding. Figures are in the README.
      - serious
      - The tester's sign in the Z- search is 1 when the ZN pin's DC current
        flows into the pin.
-     - trim bench figure zn_search_at_limit, and tests/logic/sar_power_up.sv,
-       which loads and holds both codes and runs a search of each target to
-       a code limit
+     - trim bench figure zn_search_at_limit, and the sar_bench row, whose
+       lanes hold a known-answer search of each sign for each target
    * - DR20
      - One 10-sample transfer run at ff_hot gave 1.05 percent worst balance,
        2 of 10 samples over 1 percent, because nominal error and copy and
@@ -179,10 +178,14 @@ the finding. Figures are in the README.
      - rows zp_transfer_mismatch, zn_transfer_mismatch and balance_mismatch
        at every corner
    * - DR21
-     - Concerns the real-number model of the ZN DAC on a returned load.
+     - A model that takes the ZN DAC's gain from the DAC alone is off by
+       0.3 to 0.5 uA at codes 0 and 63 on a returned load, and a row on the
+       floating load cannot see it.
      - serious
-     - Not built yet. It comes with the model.
-     - none yet
+     - The model takes the ZN gain from the whole circuit with the load
+       centre returned, and its own row compares the ZN pin current at all
+       64 Z- codes.
+     - model bench, row model_zn_agreement
    * - DR22
      - A larger Miller capacitor buys X loop margin only by losing loop gain
        at 50 kHz at ss_cold.
