@@ -30,12 +30,13 @@ cm_drive/cm_gate. `giant_balance` joins each pair.
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V |
 | vmid | input | Mid-supply reference, return of R_X and target of the common-mode loop. Drive it through 10 Ohm or less, since it carries I_X |
-| ibias | input | 10 uA bias current into the pin |
+| ibias | input | 10 uA bias current into the pin, from a source with a real compliance (the benches use a pfet mirror), since the pin opens while powered down |
 | y | input | Drive voltage, VMID +/- 0.4 V |
 | x | inout | X terminal, up to 10 pF |
 | zp, zn | output | I_ZP = I_X and I_ZN = -I_X |
 | trim0 to trim5 | input | X trim code, offset binary, trim0 the LSB. Code 32 is the middle |
 | ztrim0 to ztrim5 | input | Z- trim code at ZN, offset binary, ztrim0 the LSB. Code 32 is the middle |
+| enable | input | 1.8 V logic, high runs the macro. Low pulls every current-setting gate to its off rail, opens the ibias pin and cuts the common-mode sense path, so ZP and ZN are open |
 
 The trim register `rtl/trim_sar.sv` resets both codes to 32. On `start` it
 searches the code that `target` selects (0 for X, 1 for Z-) with one bit a

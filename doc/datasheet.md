@@ -33,6 +33,7 @@ which you place with the chip's logic, or from stored codes.
 | zn | output | I_ZN = -I_X, to the second electrode |
 | trim0 to trim5 | input | X DAC code, offset binary, trim0 the LSB. Code 32 is the middle |
 | ztrim0 to ztrim5 | input | Z- DAC code, offset binary, ztrim0 the LSB. Code 32 is the middle |
+| enable | input | 1.8 V logic. High runs the macro, low powers it down (see Power-down) |
 
 ## Operating conditions
 
@@ -43,7 +44,7 @@ conditions, and the macro is not verified outside them.
 |---|---|---|
 | Supply | 1.62 V to 1.98 V | |
 | Temperature | -40 C to 85 C | |
-| ibias | 10 uA into the pin | Sunk by a cascoded nfet diode, so feed it from a current source to vdd |
+| ibias | 10 uA into the pin | Sunk by a cascoded nfet diode behind a series switch, so feed it from a current source to vdd with a real compliance, such as a pfet mirror. While powered down the pin is open |
 | VMID | vdd/2, through 10 Ohm or less | It sinks and sources the whole of I_X, so a high source impedance moves the reference by I_X times that impedance |
 | Y | VMID +/- 0.4 V, through up to 1 kOhm | |
 | Load | 4 kOhm floating between ZP and ZN, or 2 x 2 kOhm with the centre returned to VMID | The outputs swing about +/- 0.2 V around VMID at 100 uA peak |
@@ -51,6 +52,7 @@ conditions, and the macro is not verified outside them.
 | Output capacitance | 0 to 5 pF on each of ZP and ZN | Pad and trace |
 | X capacitance | up to 10 pF | |
 | Trim inputs | 0 V and vdd, through 1 kOhm with 1 ns edges | |
+| enable | 0 V and vdd, through 1 kOhm | |
 
 The amplitude of I_X follows R_X, whose sheet resistance moves by about 14
 percent between the resistor corners. The load current is held within 95 to
@@ -142,6 +144,7 @@ port and parameter in SI units (V, A, Hz, s).
 |---|---|---|
 | vdd, vss, vmid, y | input real | Supply, ground, mid-supply reference and drive voltage (V) |
 | ibias | input real | Bias current into the ibias pin (A), 10 uA nominal |
+| enable | input logic | 1 runs the model. 0 or unknown powers it down, with every current 0 and x at vmid |
 | trim[5:0], ztrim[5:0] | input logic | X and Z- codes, offset binary, code 32 is the middle |
 | returned | input logic | Load state of your testbench, not a pin of the macro. 0 for the floating 4 kOhm load between ZP and ZN, 1 with its centre (2 x 2 kOhm) returned to VMID |
 | x | output real | Voltage at X (V) |
