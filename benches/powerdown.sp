@@ -77,6 +77,8 @@ rhold_n hold_n zn_load 1e12
 
 .control
 set num_threads=1
+* Gear integration, because trapezoidal ringing on the supply ammeter swings
+* about 600 nA either way around a few nA of leakage.
 option method=gear
 * A failed operating point must stop the run, not fall back to a transient one.
 optran 1 1 1 0 10u 0
