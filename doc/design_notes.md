@@ -371,3 +371,81 @@ transistors' -52.3 dB (thd row, `.ci/run` at
 - The stock flow times trim_sar at ss_100C_1v60 and ff_n40C_1v95 with the
   flow's one nominal-RC parasitics file (6_final.spef), not minimum and
   maximum RC per corner.
+
+## Power-down
+
+The `powerdown` bench (`benches/powerdown.sp`) drives enable through 1 kOhm
+with 10 ns edges and measures the DUT's own vdd pin, apart from the ibias
+mirror. It first finds the X code by a six-step search of operating points on
+the floating load, then holds that code on the trim pins for four transients:
+a power-down cycle on the floating load, a wake-up from the off operating
+point with Y at VMID + 0.2 V, the two pins held about VMID with enable low,
+and both enable edges into a Randles electrode a side. An operating point
+that fails stops the run, because the bench turns off ngspice's transient
+fallback (`optran`), and a failed search point reads 999 nA on the trim row.
+
+The figures below are schematic, from `signoff sim signoff/giant_balance.toml
+powerdown --corner CORNER --schematic` at 6c9e29e. Each corner takes about
+20 s on one core.
+
+| Row | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| powerdown_supply (nA), one row a corner | 2.90 | 1.49 | 372 | 1000, 2.4, 880 |
+| powerdown_pin_current (nA) | 0.23 | 0.12 | 32.7 | at most 50 |
+| powerdown_zp_zn_resistance (MOhm) | 1.4e5 | 2.9e6 | 6.7e4 | at least 100 |
+| wake_up (us) | 2.44 | 2.94 | 2.29 | at most 50 |
+| powerdown_edge_charge (pC) | 14.5 | 47.9 | 14.2 | at most 1000 |
+| powerdown_trim_kept (nA) | 0 | 0 | 0 | at most 10 |
+| X code found, trimmed load current (nA) | 32, 29.0 | 31, 41.9 | 32, 123 | |
+
+Every row is met. The pin current at ff_hot (ZN held at VMID - 0.2 V) uses
+two thirds of its limit, and is the row to watch when the cells are redrawn.
+At tt, drive reaches vdd and gate_n reaches vss within 0.5 us of the falling
+edge.
+
+### Failures met
+
+- The supply ammeter swung about 600 nA either way at every time step after
+  the falling edge, because of trapezoidal ringing, while its average was a
+  few nA. The bench integrates with Gear.
+- The first trim row read the load current of the last trial code (33 at tt,
+  -95.8 nA), not that of the code found (32, 29.0 nA), because the search
+  left the trial on the pins. The bench now sets the code found before the
+  cycle. With bit 0 forced high 20 us after the rising edge the row reads
+  125 nA, so it catches a code lost over the cycle.
+- With enable held low through the wake-up run, the wake-up row reads 999 us,
+  so a macro that never wakes fails it.
+
+### Supply limits at ss_cold and ff_hot
+
+The supply figure is averaged 30 to 50 us after enable falls, so at tt it
+holds 0.9 nA of discharge tail over the 2.0 nA of DC leakage (the tail is
+below 0.1 nA after 2 ms). The corner limits scale the tt figure by the kit's
+ratio of off current (V_GS = 0, V_DS = vdd) at each corner to that at tt, for
+ten devices of the four kinds left across the supply, at sizes used in the
+cells. Every path from the vdd pin runs through such devices, so the largest
+ratio bounds the figure.
+
+| Device | ss_cold / tt | ff_hot / tt |
+|---|---|---|
+| pfet_01v8_lvt w=8 l=2, w=20 l=2, w=20 l=4, w=2 l=8 | 0.08 to 0.66 | 81 to 304 |
+| pfet_01v8 w=1 l=0.15 | 0.006 | 163 |
+| nfet_01v8_lvt w=6 l=4, w=12 l=4 | 0.39 to 0.56 | 16 to 23 |
+| nfet_01v8 w=8 l=8, w=1 l=0.15, w=2 l=2 | 0.78 to 0.84 | 4.6 to 23 |
+
+At -40 C every device leaks less than ngspice's gmin of 1 pA/V a junction,
+so the ss_cold ratios are those of that floor. The limits are 2.90 nA x 0.84
+= 2.4 nA at ss_cold and 2.90 nA x 304 = 880 nA at ff_hot. At ff_hot
+z_mirror carries 231 nA of the 372 nA, in its wide pfet_01v8_lvt mirrors and
+cascodes. The limits follow the tt figure, so they must be worked again
+whenever it moves.
+
+### Planted fault
+
+`cm_loop_sense_cut_shorted` ties the four sense-cut gates to the rails. In a
+copy of the project at 6c9e29e with the patch applied, the bench reads
+0.52, 0.58 and 0.48 MOhm between ZP and ZN at tt, ss_cold and ff_hot, against
+at least 100 MOhm. It also reads 763, 688 and 824 nA of pin current, and the
+other rows are unchanged. The faults check of `signoff run` cannot judge it
+yet. Its clean run fails because the drawn cells cannot be extracted until
+their layouts carry the enable and enable_n ports.
