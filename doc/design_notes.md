@@ -433,8 +433,9 @@ ratio bounds the figure.
 | nfet_01v8_lvt w=6 l=4, w=12 l=4 | 0.39 to 0.56 | 16 to 23 |
 | nfet_01v8 w=8 l=8, w=1 l=0.15, w=2 l=2 | 0.78 to 0.84 | 4.6 to 23 |
 
-At -40 C every device leaks less than ngspice's gmin of 1 pA/V a junction,
-so the ss_cold ratios are those of that floor. The limits are 2.90 nA x 0.84
+At -40 C every device but the short pfet_01v8 (0.25 pA above the floor)
+leaks less than ngspice's gmin of 1 pA/V a junction, so the ss_cold ratios
+are mostly those of that floor. The limits are 2.90 nA x 0.84
 = 2.4 nA at ss_cold and 2.90 nA x 304 = 880 nA at ff_hot. At ff_hot
 z_mirror carries 231 nA of the 372 nA, in its wide pfet_01v8_lvt mirrors and
 cascodes. The limits follow the tt figure, so they must be worked again
@@ -443,9 +444,9 @@ whenever it moves.
 ### Planted fault
 
 `cm_loop_sense_cut_shorted` ties the four sense-cut gates to the rails. In a
-copy of the project at 6c9e29e with the patch applied, the bench reads
+copy of the project at d7036b5 with the patch applied, the bench reads
 0.52, 0.58 and 0.48 MOhm between ZP and ZN at tt, ss_cold and ff_hot, against
 at least 100 MOhm. It also reads 763, 688 and 824 nA of pin current, and the
-other rows are unchanged. The faults check of `signoff run` cannot judge it
+other rows move by less than 0.2 percent. The faults check of `signoff run` cannot judge it
 yet. Its clean run fails because the drawn cells cannot be extracted until
 their layouts carry the enable and enable_n ports.
