@@ -17,8 +17,9 @@ xnbn vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6 ad=0.1218 as=0.1218 
 
 * PMOS cascode bias, 1.25 uA
 xnbp vbp vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* sets vbp so the mirror sources sit near vdd - 0.3 V
-xpbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* l=8 sets vbp low enough to keep the pmos mirror out of triode at the ss_cold peak. At l=4
+* it had 0.21 V across there and its copy ran 0.5 percent low (transfer bench).
+xpbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * feed level replica, about 1 uA
 * The replica pair sits between two equal resistors, so mref lands at vdd/2 plus half
