@@ -226,6 +226,57 @@ have a mean of 0.53 percent and a sigma of 0.23 percent, so about 2 percent of
 parts are expected over 1 percent there, and another draw can miss the row
 again, as the earlier one did with 1.34 percent.
 
+### Balance margin
+
+The nominal balance was split into its part in phase with I_ZP and its part in
+quadrature, from the sine and cosine integrals that the transfer bench prints.
+Each row below is the transfer bench at tt, ss_cold and ff_hot, nominal, with the
+x_buffer schematic and the drawn follower, at the commit named. The z_mirror is
+drawn up to 9418a42 and simulated from its schematic at 24cbe3a.
+
+| Commit | Change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 93fb496 | none | 0.391 (-0.217, +0.326) | 0.356 (+0.136, +0.329) | 0.571 (-0.447, +0.356) |
+| c801a62 | gate resistors | 0.220 (-0.219, -0.022) | 0.138 (+0.135, -0.032) | 0.450 (-0.448, +0.039) |
+| 9418a42 | and cascode gate clamps | 0.037 (+0.035, +0.012) | 0.251 (+0.249, -0.025) | 0.270 (-0.261, +0.072) |
+| 24cbe3a | and vbp lowered in z_mirror | 0.037 (-0.030, -0.021) | 0.075 (+0.056, -0.051) | 0.113 (-0.103, +0.045) |
+
+Figures are the balance in percent, with the in-phase and quadrature parts in
+parentheses.
+
+- Attempt 1: a res_high_po of w=1.41 l=34 (8.1 kOhm at tt) between `drive`
+  and the pmos Z+ copies' gates, and another between `gate_n` and the nmos Z+
+  copies' gates. The quadrature part fell below 0.05 percent at every corner.
+- Attempt 2: with ammeters on each copy group, the Z+ copies gave 0.14 to 0.34
+  percent less than the feed copies. Most of it flowed in the copy group that
+  was not conducting the signal. Its cascode gate ran to the rail there, so the
+  Z+ copy drains followed zp while the feed copy drains sat at the feed pins.
+  A small clamp on each cascode gate, referred to its feed pin, brought the
+  difference to 0.01 to 0.13 percent. The remaining in-phase part then came
+  from the Z- mirrors, whose pmos mirror ran 0.54 percent low at ss_cold.
+- Attempt 3: that mirror had 0.21 V across at the ss_cold peak. The vbp diode
+  in z_mirror at l=8 instead of 4 lowers its cascode bias and brings every
+  corner within the nominal aim.
+
+With 24 mismatch samples (`--seed 7`) at 24cbe3a, the aims on the random term
+are missed, because the in-phase sigma is 0.28 to 0.54 percent. The
+quadrature sigma is 0.01 percent.
+
+| Corner | Mean | Sigma | Worst | Mean + 3 sigma | Sigma in phase |
+|---|---|---|---|---|---|
+| tt | 0.297 | 0.228 | 0.793 | 0.982 | 0.368 |
+| ss_cold | 0.438 | 0.309 | 1.036 | 1.364 | 0.541 |
+| ff_hot | 0.250 | 0.194 | 0.707 | 0.833 | 0.281 |
+
+Note that each added device shifts the mismatch draw of every device after it.
+The starting design on the same configuration gave an in-phase sigma of 0.30
+percent at ss_cold, and 0.49 after attempt 2, but on other draws, so 24 samples
+cannot tell whether the clamps add random error.
+
+On the same runs the clamps cost about 5 degrees of common-mode margin (cm_pm_deg
+from 61.0 to 55.9 at tt, stability bench), and the gate resistors raise the
+output noise from 18.3 to 19.2 pA/rtHz at tt (noise bench).
+
 ### Trim settling and the search clock
 
 A 16 LSB step of the X code (32 to 48, the largest step of a search) on the
