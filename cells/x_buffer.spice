@@ -126,7 +126,7 @@ xcf_n feed_n cascode_n copy_feed_n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad
 * The Z- mirrors make ZN lag by about 0.2 degrees at 100 kHz, and each resistor lags its
 * Z+ copy group to match. The pmos copies stand for the nmos mirror, which the pmos feed
 * copy drives, and the nmos copies for the pmos mirror. At 8.1 kOhm (tt) the transfer
-* bench leaves under 0.05 percent of quadrature at tt, ss_cold and ff_hot.
+* bench leaves at most 0.05 percent of quadrature at tt, ss_cold and ff_hot.
 xrg_p drive drive_zp vss sky130_fd_pr__res_high_po w=1.41 l=34
 xrg_n gate_n gate_n_zp vss sky130_fd_pr__res_high_po w=1.41 l=34
 
