@@ -47,6 +47,10 @@ xkf_p1 follow_p sink_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as
 xkf_p2 follow_p sink_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrc_p cascode_p cascode_p replica_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xkc_p cascode_p sink_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* Hold the gate up near feed_p less one nmos drop. Where the gate ran into vss, the Z+
+* copies' drains followed zp while the feed copies' sat at feed_p, and their class-AB
+* current differed by up to 0.4 uA in phase with the signal (ff_hot).
+xcl_p vdd feed_p cascode_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * nmos cascode gate, x plus one cascode drop, 2.5 uA a branch
 * Mirror image of the pmos side, so around and above mid-scale the gate runs into vdd.
@@ -58,6 +62,8 @@ xkr_n1 replica_n sink_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 a
 xkr_n2 replica_n sink_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrc_n cascode_n cascode_n replica_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsc_n cascode_n ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Hold the gate down near feed_n plus one pmos drop, as on the pmos side.
+xcl_n vss feed_n cascode_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pmos output, Z+ copy and feed copy, 10 units each, 125 uA at 0.3 V in ss cold
 xpo1 x drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -70,16 +76,16 @@ xpo7 x drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.5
 xpo8 x drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpo9 x drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpo10 x drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpz1 copy_zp_p drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpz2 copy_zp_p drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpz3 copy_zp_p drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpz4 copy_zp_p drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpz5 copy_zp_p drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpz6 copy_zp_p drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpz7 copy_zp_p drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpz8 copy_zp_p drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpz9 copy_zp_p drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpz10 copy_zp_p drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpz1 copy_zp_p drive_zp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpz2 copy_zp_p drive_zp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpz3 copy_zp_p drive_zp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpz4 copy_zp_p drive_zp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpz5 copy_zp_p drive_zp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpz6 copy_zp_p drive_zp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpz7 copy_zp_p drive_zp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpz8 copy_zp_p drive_zp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpz9 copy_zp_p drive_zp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpz10 copy_zp_p drive_zp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpf1 copy_feed_p drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpf2 copy_feed_p drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpf3 copy_feed_p drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -101,11 +107,11 @@ xno2 x gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.
 xno3 x gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xno4 x gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xno5 x gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xnz1 copy_zp_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xnz2 copy_zp_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xnz3 copy_zp_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xnz4 copy_zp_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xnz5 copy_zp_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnz1 copy_zp_n gate_n_zp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnz2 copy_zp_n gate_n_zp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnz3 copy_zp_n gate_n_zp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnz4 copy_zp_n gate_n_zp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xnz5 copy_zp_n gate_n_zp vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnf1 copy_feed_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnf2 copy_feed_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xnf3 copy_feed_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -115,6 +121,14 @@ xnf5 copy_feed_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 ad=1.74 as=1
 * nmos copy cascodes, 0.13 V across at 125 uA in ss cold
 xcz_n zp cascode_n copy_zp_n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xcf_n feed_n cascode_n copy_feed_n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* Z+ copy gate lag, one resistor a polarity
+* The Z- mirrors make ZN lag by about 0.2 degrees at 100 kHz, and each resistor lags its
+* Z+ copy group to match. The pmos copies stand for the nmos mirror, which the pmos feed
+* copy drives, and the nmos copies for the pmos mirror. At 8.1 kOhm (tt) the transfer
+* bench leaves at most 0.05 percent of quadrature at tt, ss_cold and ff_hot.
+xrg_p drive drive_zp vss sky130_fd_pr__res_high_po w=1.41 l=34
+xrg_n gate_n gate_n_zp vss sky130_fd_pr__res_high_po w=1.41 l=34
 
 * miller capacitor, 4.4 pF above the 2.3 pF to 3 pF gate load
 * The 6 kOhm in series puts a left-half-plane zero near the second pole. A larger
