@@ -131,6 +131,32 @@ The trim is made at 27 C and 1.8 V. The DC load current then moves with
 temperature and supply (the drift row in the specification table), and this
 drift is printed but not held to a limit.
 
+## Power-down
+
+Hold enable low to power the macro down between measurements. Every gate that
+sets a current is then pulled to its off rail by a switch of its own in the
+leaf cells, the output devices' gates among them, so the macro draws only
+leakage and ZP and ZN are open. The ibias pin opens too, through a switch in
+series with its diode, so a bias source left on draws nothing. X rests at VMID
+through R_X. The common-mode sense path is cut at its midpoint, so nothing
+joins ZP to ZN, and an ECG front end can share the electrodes while the macro
+is powered down.
+
+The trim codes are not stored in the macro. Keep them on trim0 to trim5 and
+ztrim0 to ztrim5 across the power-down, and the trimmed DC load current returns
+to its value before (row powerdown_trim_kept).
+
+After enable rises, X follows Y within 5 mV, the load current is within 1
+percent of its final value and the load midpoint within 10 mV of VMID within
+the wake-up time of the table below. Each enable edge moves a small charge into
+each electrode (row powerdown_edge_charge). At 20 edges a second, 1 nC an edge
+would be 20 nA of average electrode current, so the figure in the table is
+small against the trimmed DC current.
+
+The power-down rows are measured by the bench `powerdown` with enable driven
+through 1 kOhm with 10 ns edges, and the supply current is that of the vdd pin
+alone, 30 to 50 us after enable falls, with the ibias source on.
+
 ## Real-number model
 
 `model/giant_balance_model.sv` holds the module `giant_balance_model`, a
@@ -153,9 +179,10 @@ port and parameter in SI units (V, A, Hz, s).
 | i_load | output real | Current through the load from ZP to ZN (A) |
 
 On the floating load i_load equals i_zp and -i_zn. On the returned load it is
-(i_zp - i_zn)/2. The model gives zero currents when vdd is below about 1.5 V
-or ibias below half its value, so your testbench sees an unpowered macro as
-dead. It leaves out noise, the dependence on supply and temperature, output
+(i_zp - i_zn)/2. The model gives zero currents when vdd is below about 1.5 V,
+ibias below half its value or enable not high, so your testbench sees an
+unpowered macro as dead. It starts its X loop from rest when it powers up, so
+it wakes faster than the transistors (see Power-down). It leaves out noise, the dependence on supply and temperature, output
 compliance and the current that charges the capacitance at X, among others
 that the model file lists, so use the transistor netlists for those. An
 unknown trim bit counts as 0.
@@ -177,7 +204,7 @@ A trim bench drives the register's sign from the model, and switches
 
 ```systemverilog
 giant_balance_model #(.LOAD_OFFSET(1.2e-6), .ZN_OFFSET(-0.6e-6)) macro (
-  .vdd(1.8), .vss(0.0), .vmid(0.9), .y(0.9), .ibias(10e-6),
+  .vdd(1.8), .vss(0.0), .vmid(0.9), .y(0.9), .ibias(10e-6), .enable(1'b1),
   .trim(trim), .ztrim(ztrim), .returned(target),
   .x(), .i_x(), .i_zp(), .i_zn(i_zn), .i_load(i_load)
 );
