@@ -218,6 +218,83 @@ the finding. Figures are in the README.
        the extracted netlists.
      - rows x_loop_pm and x_loop_pm_randles on the extracted cells
 
+Review of the plan for balance margin, power-down and the whole macro
+----------------------------------------------------------------------
+
+A reviewer with no part in the change read the specification and the plan for
+the balance margin, the power-down mode and the drawn macro, and worked each
+case by hand. PR1 and PR4 to PR7 belong to the balance and power-down step.
+PR2 and PR3 belong to the step that draws bias, cm_loop and trim_dac and the
+whole macro, and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - PR1
+     - The balance is a magnitude, so its mean sits above its nominal. A
+       design at 0.25 percent nominal and 0.2 percent sigma on the magnitude
+       gives a mean plus three sigma near 0.97 percent, not 0.85.
+     - serious
+     - The aim is stated on the measured distribution: over 100 samples the
+       mean plus three sigma of the balance at most 0.85 percent at every
+       corner, and the sigma of each part at most 0.2 percent.
+     - ``make balance-yield`` (Balance yield document), and
+       balance_mismatch at every corner
+   * - PR2
+     - A DAC of single binary-weighted devices cannot be placed
+       common-centroid by bit, and its 31 to 32 step has 0.40 LSB of sigma.
+     - serious
+     - Not built yet. Every bit stays built of equal units, placed
+       common-centroid by bit, when trim_dac is drawn.
+     - none yet (listed in the pending list)
+   * - PR3
+     - A 235 kOhm sense resistor falls to 194 kOhm with resistors low at
+       -40 C, under the 200 kOhm of the specification.
+     - minor
+     - Not built yet. The built resistors are 257 kOhm a side, 206 kOhm at
+       that crossing, and the cm_loop cell's own row comes when it is drawn.
+     - none yet (listed in the pending list)
+   * - PR4
+     - With enable low, drive and gate_n would float on about 10 pF and the
+       output pair would keep about 15 uA in each copy, sourced into the
+       electrodes.
+     - serious
+     - Every gate that sets a current has its own switch to its off rail in
+       its leaf cell, drive to vdd and gate_n to vss among them, and the
+       chain gates of the floating pair too, so it cannot join them.
+     - powerdown bench, rows powerdown_supply, powerdown_pin_current and
+       powerdown_edge_charge, and the planted fault cm_loop_sense_cut_shorted
+   * - PR5
+     - Raising the Z- mirror poles to remove the quadrature part costs at
+       least 0.15 mW or 1.45 to 2.1 times the random term.
+     - minor
+     - A res_high_po of 8.1 kOhm in each Z+ copy gate line lags the copies
+       like the mirror that the opposite feed copy drives. The quadrature
+       part is under 0.05 percent at every corner on the schematic.
+     - transfer bench at every corner, ``make balance-yield``,
+       quiescent_power
+   * - PR6
+     - With Y at VMID, X rests at VMID when powered down, so a wake-up row on
+       \|V_X - V_Y\| passes at once with a dead follower.
+     - minor
+     - Y is held at VMID + 0.2 V across the edge, and the row takes the last
+       exit from the band of all three errors.
+     - powerdown bench, row wake_up
+   * - PR7
+     - Pulling the ibias diode's gate low would sink the whole bias current,
+       and an ideal source into an opened pin has no DC solution.
+     - minor
+     - An nfet in series between the pin and its diode opens, and every bench
+       feeds ibias from a pfet mirror on vdd.
+     - powerdown bench, row powerdown_supply, and every bench through
+       benches/bias_source.inc
+
 Cases of the trim, mismatch and layout step
 -------------------------------------------
 
