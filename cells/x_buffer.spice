@@ -47,6 +47,10 @@ xkf_p1 follow_p sink_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as
 xkf_p2 follow_p sink_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrc_p cascode_p cascode_p replica_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xkc_p cascode_p sink_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* Hold the gate up near feed_p less one nmos drop. Where the gate ran into vss, the Z+
+* copies' drains followed zp while the feed copies' sat at feed_p, and their class-AB
+* current differed by up to 0.4 uA in phase with the signal (ff_hot).
+xcl_p vdd feed_p cascode_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * nmos cascode gate, x plus one cascode drop, 2.5 uA a branch
 * Mirror image of the pmos side, so around and above mid-scale the gate runs into vdd.
@@ -58,6 +62,8 @@ xkr_n1 replica_n sink_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 a
 xkr_n2 replica_n sink_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrc_n cascode_n cascode_n replica_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsc_n cascode_n ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Hold the gate down near feed_n plus one pmos drop, as on the pmos side.
+xcl_n vss feed_n cascode_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pmos output, Z+ copy and feed copy, 10 units each, 125 uA at 0.3 V in ss cold
 xpo1 x drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
