@@ -3,11 +3,17 @@
 set out build/layout
 file mkdir $out
 
+# Z+ copy gate lag resistors and cascode gate clamps
+set lag_length 34
+set clamp_width 4
+set clamp_length 0.5
+
 source [file join [file dirname [info script]] shapes.tcl]
 
-# Metal1 runs 0.03 um past the via vertically to meet via.5a on narrow strips
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+# Metal1 runs 0.03 um past the via along a strip (v) or a gate pad (h) to meet via.5a
+proc via1 {x y {dir v}} {
+    if {$dir eq "v"} { set hx 0.13; set hy 0.16 } else { set hx 0.16; set hy 0.13 }
+    rect metal1 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
     square via1 $x $y 0.13
 }
 
@@ -96,6 +102,40 @@ proc line {name f1 f2} {
     lassign [padline $name bottom] y1 y2
     rect metal1 [expr {[strip $name $f1] + 0.165}] $y1 [expr {[strip $name [expr {$f2 + 1}]] - 0.165}] $y2
     return [expr {($y1 + $y2) / 2.0}]
+}
+
+# Join the gate contacts of each run of units on one gate, and return the finger centres
+# of the runs on the row's own gate and of the Z+ copy runs (B)
+proc gates {name side pattern} {
+    lassign [padline $name $side] y1 y2
+    set runs {}
+    set u 1
+    foreach c [split $pattern ""] {
+        set copy [expr {$c eq "B"}]
+        if {[llength $runs] && [lindex $runs end 2] == $copy} {
+            lset runs end 1 $u
+        } else {
+            lappend runs [list $u $u $copy]
+        }
+        incr u
+    }
+    set own {}
+    set zp {}
+    foreach run $runs {
+        lassign $run first last copy
+        set f1 [expr {2 * $first - 1}]
+        set f2 [expr {2 * $last + 1}]
+        rect metal1 [expr {[strip $name $f1] + 0.165}] $y1 [expr {[strip $name $f2] - 0.165}] $y2
+        set x [expr {([strip $name $f1] + [strip $name [expr {$f1 + 1}]]) / 2.0}]
+        if {$copy} { lappend zp $x } else { lappend own $x }
+    }
+    return [list $own $zp]
+}
+
+# Run a metal1 stub over a gate from its contact line to a via at y
+proc stub {x yline y} {
+    rect metal1 [expr {$x - 0.13}] $yline [expr {$x + 0.13}] $y
+    via1 $x $y
 }
 
 # Connect drain strips of a net to its gate contacts
@@ -192,8 +232,8 @@ puts "x_buffer: generating devices"
 mos pout1 pfet_01v8_lvt 4 2 32 0 1
 mos pout2 pfet_01v8_lvt 4 2 32 1 0
 mos nout1 nfet_01v8_lvt 3 4 12 0 1
-mos nout2 nfet_01v8_lvt 3 4 12 1 1
-mos nout3 nfet_01v8_lvt 3 4 12 1 0
+mos nout2 nfet_01v8_lvt 3 4 12 0 1
+mos nout3 nfet_01v8_lvt 3 4 12 0 1
 mos pcas_z pfet_01v8_lvt 5 0.5 12 0 1
 mos pcas_f pfet_01v8_lvt 5 0.5 24 0 1
 mos pcas_dummy pfet_01v8_lvt 5 0.5 2 0 1
@@ -221,11 +261,19 @@ mos ndn1 nfet_01v8_lvt 2 4 2 1 0
 mos ndn2 nfet_01v8_lvt 4 2 4 1 0
 mos nfloat nfet_01v8_lvt 2 2 2 1 0
 
+# Power-down switches and clamps
+mos offp pfet_01v8 1 0.15 1 0 1
+mos offn nfet_01v8 1 0.15 1 1 0
+mos clamp_p nfet_01v8_lvt $clamp_width $clamp_length 1 0 1
+mos clamp_n pfet_01v8_lvt $clamp_width $clamp_length 1 1 0
+
 # The Miller capacitor is a 2 x 2 array of 23.4 um plates, inside the kit's 30 um limit.
 # The generator joins each column, and the straps below join the two columns.
 set rescell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 24.4 \
     m 1 nx 1 guard 0 full_metal 1]
 set capcell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 23.4 l 23.4 nx 2 ny 2]
+set lagcell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l $lag_length \
+    m 1 nx 2 guard 0 full_metal 1]
 set caphalf 25.86
 
 load x_buffer_build
@@ -241,9 +289,9 @@ set ytap(NK) [expr {$yrow(NK) + 5 + 0.5}]
 set yrow(NE) [expr {$ytap(NK) + $tapw + 0.5}]
 set yrow(ND) [expr {$yrow(NE) + 6 + 1.18}]
 set ytap(ND) [expr {$yrow(ND) + 6 + 0.5}]
-set yrow(N3) [expr {$ytap(ND) + $tapw + 0.5}]
-set yrow(N2) [expr {$yrow(N3) + 3 + 0.55}]
-set yrow(N1) [expr {$yrow(N2) + 3 + 0.55}]
+set yrow(N3) [expr {$ytap(ND) + $tapw + 1.05}]
+set yrow(N2) [expr {$yrow(N3) + 3 + 0.8}]
+set yrow(N1) [expr {$yrow(N2) + 3 + 0.8}]
 set ytap(N1) [expr {$yrow(N1) + 3 + 0.5}]
 set ymiddle [expr {$ytap(N1) + $tapw + 0.5 + 4}]
 set yrow(own) [expr {$ymiddle + 1.56}]
@@ -287,18 +335,24 @@ foreach net {drive gate_n x copy_zp_p copy_feed_p copy_zp_n copy_feed_n zp feed_
     set columnw($net,R) $w
     set x [expr {$x + $w / 2.0 + 0.4}]
 }
-set xres [expr {$x + 1.5}]
+set xlag [expr {$x + 2.445}]
+set xres [expr {$xlag + 3.855}]
 set xcap [expr {$xres + 0.705 + 1.5 + $caphalf}]
 set xright [expr {$xcap + $caphalf + 0.5}]
 
 # Place the output arrays: A drives x, B the Z+ copy, C the feed copy
 set pmap {A x B copy_zp_p C copy_feed_p}
 set nmap {A x B copy_zp_n C copy_feed_n}
-put P1 pout1 $xc $yrow(P1) [unitrow vdd ABCCBAABCCBAABC $pmap]
-put P2 pout2 $xc $yrow(P2) [unitrow vdd CBAABCCBAABCCBA $pmap]
-put N1 nout1 $xc $yrow(N1) [unitrow vss ABCAC $nmap]
-put N2 nout2 $xc $yrow(N2) [unitrow vss BCABB $nmap]
-put N3 nout3 $xc $yrow(N3) [unitrow vss CABCA $nmap]
+set pattern(P1) ABCCBAABCCBAABC
+set pattern(P2) CBAABCCBAABCCBA
+set pattern(N1) ABCAC
+set pattern(N2) BCABB
+set pattern(N3) CABCA
+put P1 pout1 $xc $yrow(P1) [unitrow vdd $pattern(P1) $pmap]
+put P2 pout2 $xc $yrow(P2) [unitrow vdd $pattern(P2) $pmap]
+put N1 nout1 $xc $yrow(N1) [unitrow vss $pattern(N1) $nmap]
+put N2 nout2 $xc $yrow(N2) [unitrow vss $pattern(N2) $nmap]
+put N3 nout3 $xc $yrow(N3) [unitrow vss $pattern(N3) $nmap]
 
 # Place the bias mirrors
 put PA pa $xc $yrow(PA) {vdd vdd ib vdd chain_n vdd ib vdd vdd}
@@ -352,6 +406,18 @@ put DN1 ndn1 [expr {$xdn2 - [width ndn2] / 2.0 - 1.0 - [width ndn1] / 2.0}] [exp
 set yres [expr {$yrow(P1) - 0.32 - 13.2}]
 box values 0 0 0 0
 getcell $rescell child 0 0 parent [grid $xres]um [grid $yres]um
+
+# Place the lag resistors between the columns and the Miller resistor, xrg_p on the left.
+# Their bottom heads stay level with the lowest gate_n_zp line, so a change of length
+# moves only the top heads.
+set xlag [grid $xlag]
+set ylag [grid [expr {[get N3 db] - 0.995 + $lag_length / 2.0 + 1.0}]]
+box values 0 0 0 0
+getcell $lagcell child 0 0 parent ${xlag}um ${ylag}um
+set xlag_p [expr {$xlag - 0.945}]
+set xlag_n [expr {$xlag + 0.945}]
+set ylag_top [expr {$ylag + $lag_length / 2.0 + 1.0}]
+
 set ycap [expr {$yres + 7.0}]
 box values 0 0 0 0
 getcell $capcell child 0 0 parent [grid $xcap]um [grid $ycap]um
@@ -393,7 +459,9 @@ puts "x_buffer: wiring"
 tie P1 vdd [expr {$ytap(P1) + 0.3}]
 tie P2 vdd [expr {$ytap(P2) + 0.3}]
 foreach row {P1 P2} { dummy $row left; dummy $row right }
-set ydrive [line P1 1 30]
+set ydrive [expr {[get P1 db] - [get P1 gap]}]
+set ydrive_zp [expr {$yrow(P1) + 0.25}]
+lassign [gates P1 bottom $pattern(P1)] xdrive xdrive_zp
 netbus P1 copy_feed_p [expr {$yrow(P1) + 0.7}] {copy_feed_p,L copy_feed_p,R}
 netbus P1 copy_zp_p [expr {$yrow(P1) + 1.8}] {copy_zp_p,L copy_zp_p,R}
 netbus P1 x [expr {$yrow(P1) + 3.1}] {x,L x,R} 0.3
@@ -402,33 +470,42 @@ netbus P2 copy_feed_p [expr {$top - 0.7}] {copy_feed_p,L copy_feed_p,R}
 netbus P2 copy_zp_p [expr {$top - 1.8}] {copy_zp_p,L copy_zp_p,R}
 netbus P2 x [expr {$top - 3.1}] {x,L x,R} 0.3
 
-# Take drive off the last live finger, then past its column to the resistor.
+# Take drive off every run of output and feed units, then past its column to the Miller
+# resistor, and drive_zp off the Z+ copy runs over P1 towards its lag resistor.
 # A via over a finger centre keeps clear of the strips that flank the thin contact line.
-set xescape [expr {([strip P1 30] + [strip P1 31]) / 2.0}]
-via1 $xescape $ydrive
-rect metal2 [expr {$xescape - 0.2}] [expr {$ydrive - 0.15}] [expr {$xres + 0.2}] [expr {$ydrive + 0.15}]
+foreach x $xdrive { via1 $x $ydrive }
+rect metal2 [expr {[lindex $xdrive 0] - 0.2}] [expr {$ydrive - 0.15}] [expr {$xres + 0.2}] [expr {$ydrive + 0.15}]
 lappend hook(drive,R) $ydrive
 via1 $xres $ydrive
+foreach x $xdrive_zp { stub $x $ydrive $ydrive_zp }
+rect metal2 [expr {[lindex $xdrive_zp 0] - 0.2}] [expr {$ydrive_zp - 0.15}] [expr {$xlag - 0.745}] \
+    [expr {$ydrive_zp + 0.15}]
 
-# Output nmos, middle row sources on a bus to the ring
+# Output nmos, lower row sources on buses to the ring
+# The rows no longer share gate contacts, because the Z+ copy units of one row sit over
+# the output and feed units of the next. Each row has its own contact line below it, with
+# gate_n over the line and gate_n_zp beside it in the gap.
 tie N1 vss [expr {$ytap(N1) + 0.3}]
-tie N3 vss [expr {$ytap(ND) + 0.3}]
 foreach row {N1 N2 N3} { dummy $row left; dummy $row right }
-foreach row {N1 N2} {
-    set y [line $row 1 10]
-    escape [expr {([strip $row 10] + [strip $row 11]) / 2.0}] $y gate_n,R
+set ygate_n_zp {}
+foreach row {N1 N2 N3} {
+    set y [expr {[get $row db] - [get $row gap]}]
+    set yzp [expr {[get $row db] - 0.745}]
+    lassign [gates $row bottom $pattern($row)] xs xzp
+    bus $y $xs {gate_n,R}
+    foreach x $xzp { stub $x $y $yzp }
+    rect metal2 [expr {[lindex $xzp 0] - 0.2}] [expr {$yzp - 0.15}] [expr {$xlag + 1.145}] [expr {$yzp + 0.15}]
+    lappend ygate_n_zp $yzp
 }
 netbus N1 copy_feed_n [expr {$yrow(N1) + 0.45}] {copy_feed_n,L copy_feed_n,R}
 netbus N1 copy_zp_n [expr {$yrow(N1) + 1.15}] {copy_zp_n,L copy_zp_n,R}
 netbus N1 x [expr {$yrow(N1) + 2.2}] {x,L x,R} 0.25
-bus [expr {$yrow(N2) + 0.4}] [concat [pick N2 vss] [list [expr {$ringleft + 0.3}] [expr {$ringright - 0.3}]]]
-netbus N2 copy_feed_n [expr {$yrow(N2) + 1.0}] {copy_feed_n,L copy_feed_n,R}
-netbus N2 copy_zp_n [expr {$yrow(N2) + 1.6}] {copy_zp_n,L copy_zp_n,R}
-netbus N2 x [expr {$yrow(N2) + 2.4}] {x,L x,R} 0.2
-set top [get N3 dt]
-netbus N3 copy_feed_n [expr {$top - 0.45}] {copy_feed_n,L copy_feed_n,R}
-netbus N3 copy_zp_n [expr {$top - 1.15}] {copy_zp_n,L copy_zp_n,R}
-netbus N3 x [expr {$top - 2.2}] {x,L x,R} 0.25
+foreach row {N2 N3} {
+    bus [expr {$yrow($row) + 0.4}] [concat [pick $row vss] [list [expr {$ringleft + 0.3}] [expr {$ringright - 0.3}]]]
+    netbus $row copy_feed_n [expr {$yrow($row) + 1.0}] {copy_feed_n,L copy_feed_n,R}
+    netbus $row copy_zp_n [expr {$yrow($row) + 1.6}] {copy_zp_n,L copy_zp_n,R}
+    netbus $row x [expr {$yrow($row) + 2.4}] {x,L x,R} 0.2
+}
 
 # Bias mirror from ib
 tie PA vdd [expr {$ytap(PA) + 0.3}]
@@ -476,6 +553,7 @@ foreach {row tapy gate} [list PK [expr {$ytap(vdd) + 0.3}] cascode_p,L NK [expr 
     lassign [padline ${row}z1 bottom] y1 y2
     rect metal1 $x1 [expr {$y1 - 0.17}] $x2 $y2
     escape [expr {$x1 + 0.3}] [expr {($y1 - 0.17 + $y2) / 2.0}] $gate
+    set casbar($row) [list [expr {$x2 - 0.3}] [expr {($y1 - 0.17 + $y2) / 2.0}]]
 }
 netbus {PKz1 PKz2} zp [expr {$yrow(PK) + 0.6}] {zp,R}
 netbus {PKz1 PKz2} copy_zp_p [expr {$yrow(PK) + 1.8}] {copy_zp_p,L copy_zp_p,R}
@@ -546,6 +624,146 @@ foreach {net y} [list vdd [expr {$ytap(vdd) + 0.3}] vss [expr {$ytap(vss) + 0.3}
     lappend hook($net,L) $y
 }
 
+# drive_zp down into the top head of xrg_p, drive up from its column into the bottom head
+set y [expr {$ylag_top - 0.5}]
+via1 $xlag_p $y
+rect metal2 [expr {$xlag_p - 0.15}] [expr {$ydrive_zp - 0.15}] [expr {$xlag_p + 0.15}] $y
+rect metal2 [expr {$xlag_p - 0.2}] [expr {$y - 0.16}] [expr {$xlag_p + 0.2}] [expr {$y + 0.16}]
+set y [expr {[lindex $ygate_n_zp end] - 0.5}]
+via1 $xlag_p $y
+rect metal2 [expr {$columnx(drive,R) - 0.2}] [expr {$y - 0.15}] [expr {$xlag_p + 0.2}] [expr {$y + 0.15}]
+lappend hook(drive,R) $y
+
+# gate_n_zp lines joined over xrg_n into its bottom head, gate_n from its column into the top
+set y [lindex $ygate_n_zp end]
+via1 $xlag_n $y
+rect metal2 [expr {$xlag_n - 0.15}] $y [expr {$xlag_n + 0.15}] [lindex $ygate_n_zp 0]
+set y [expr {$ylag_top + 0.5}]
+via1 $xlag_n $y
+rect metal2 [expr {$columnx(gate_n,R) - 0.2}] [expr {$y - 0.15}] [expr {$xlag_n + 0.2}] [expr {$y + 0.15}]
+lappend hook(gate_n,R) $y
+
+puts "x_buffer: power-down switches and clamps"
+
+# Place a switch with its drain strip under a column and its source strip on one side
+proc place_switch {name key column side y net rail} {
+    global columnx
+    set x $columnx($column)
+    if {$side eq "left"} {
+        put $name $key [expr {$x - 0.22}] $y [list $rail $net]
+    } else {
+        put $name $key [expr {$x + 0.22}] $y [list $net $rail]
+    }
+}
+
+# Drop a drain onto its column, and take the gate to an enable line
+proc switch_drain {name net column} {
+    global hook
+    set x [lindex [pick $name $net] 0]
+    set y [expr {([get $name db] + [get $name dt]) / 2.0}]
+    via1 $x $y
+    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}]
+    lappend hook($column) $y
+}
+proc switch_gate {name y} {
+    set x [expr {([strip $name 0] + [strip $name 1]) / 2.0}]
+    via1 $x $y h
+    return $x
+}
+
+# Pmos switches hang from the P2 tap strip in a spur of the vdd well, nmos switches stand
+# on the N1 tap strip, with enable and enable_n through their gate contacts
+set yenable [expr {$ytap(P2) - 1.82}]
+set yoffp [expr {$yenable + 0.32}]
+set yoffn [expr {$ytap(N1) + $tapw + 0.5}]
+set yenable_n [expr {$yoffn + 1.275}]
+place_switch OFF_IB offp ib,L left $yoffp ib vdd
+place_switch OFF_CHAIN_P offp chain_p,L left $yoffp chain_p vdd
+place_switch OFF_CASCODE_P offp cascode_p,L left $yoffp cascode_p vdd
+place_switch OFF_DRIVE_A offp drive,R left $yoffp drive vdd
+put OFF_DRIVE_B offp [expr {$columnx(drive,R) - 1.27}] $yoffp {vdd drive}
+place_switch OFF_CHAIN_N offn chain_n,L right $yoffn chain_n vss
+place_switch OFF_SINK_REF offn sink_ref,L left $yoffn sink_ref vss
+place_switch OFF_CASCODE_N offn cascode_n,L left $yoffn cascode_n vss
+place_switch OFF_GATE_N offn gate_n,R left $yoffn gate_n vss
+
+# xoff_drive is two nf 1 halves, because at l=0.15 an nf 2 device puts its second gate
+# contact on the far side, where the sources run up to the tap
+foreach {name net column} {OFF_IB ib ib,L OFF_CHAIN_P chain_p chain_p,L OFF_CASCODE_P cascode_p cascode_p,L
+        OFF_DRIVE_A drive drive,R} {
+    switch_drain $name $net $column
+    tie $name vdd [expr {$ytap(P2) + 0.3}]
+    set xenable [switch_gate $name $yenable]
+}
+tie OFF_DRIVE_B vdd [expr {$ytap(P2) + 0.3}]
+switch_gate OFF_DRIVE_B $yenable
+set y [expr {$yoffp + 0.5}]
+via1 [strip OFF_DRIVE_B 1] $y
+rect metal2 [expr {[strip OFF_DRIVE_B 1] - 0.2}] [expr {$y - 0.15}] $columnx(drive,R) [expr {$y + 0.15}]
+foreach {name net column} {OFF_CHAIN_N chain_n chain_n,L OFF_SINK_REF sink_ref sink_ref,L
+        OFF_CASCODE_N cascode_n cascode_n,L OFF_GATE_N gate_n gate_n,R} {
+    switch_drain $name $net $column
+    tie $name vss [expr {$ytap(N1) + 0.3}]
+    set xenable_n [switch_gate $name $yenable_n]
+}
+
+# Carry the tap strips out under the switches, and the vdd well over the pmos ones
+set xspur [expr {[get OFF_CHAIN_P left] - 0.5}]
+tap n $xspur $ytap(P2) [expr {$ringleft + $tapw}] [expr {$ytap(P2) + $tapw}]
+tap n [expr {$ringright - $tapw}] $ytap(P2) [expr {[get OFF_DRIVE_A right] + 0.3}] [expr {$ytap(P2) + $tapw}]
+rect nwell [expr {$xspur - 0.2}] [expr {$yenable - 0.5}] $ringleft [expr {$ytap(P2) + $tapw + 0.2}]
+rect nwell $ringright [expr {$yenable - 0.5}] [expr {[get OFF_DRIVE_A right] + 0.5}] \
+    [expr {$ytap(P2) + $tapw + 0.2}]
+tap p [expr {[get OFF_CASCODE_N left] - 0.5}] $ytap(N1) [expr {$ringleft + $tapw}] [expr {$ytap(N1) + $tapw}]
+tap p [expr {$ringright - $tapw}] $ytap(N1) [expr {[get OFF_GATE_N right] + 0.3}] [expr {$ytap(N1) + $tapw}]
+
+# Run enable and enable_n across the cell to the last switch on each
+rect metal2 $xleft [expr {$yenable - 0.15}] [expr {$xenable + 0.3}] [expr {$yenable + 0.15}]
+rect metal2 $xleft [expr {$yenable_n - 0.15}] [expr {$xenable_n + 0.3}] [expr {$yenable_n + 0.15}]
+
+# Clamp cascode_n from feed_n in a well of its own right of the nmos copy cascodes, its gate
+# under the feed_n line and its body on the vdd line of the nmos replica row
+set yfeed_n [expr {$yrow(NK) + 4.2}]
+set xclamp [expr {[get NKdr right] + 1.0 + [width clamp_n] / 2.0}]
+put CLAMP_N clamp_n $xclamp [expr {$yfeed_n - 0.32 - $clamp_width}] {cascode_n vss}
+via1 [switch_gate CLAMP_N $yfeed_n] $yfeed_n
+lassign $casbar(NK) x y
+via1 $x $y
+tie CLAMP_N cascode_n [expr {$y - 0.16}]
+via1 [strip CLAMP_N 0] $y
+rect metal2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {[strip CLAMP_N 0] + 0.2}] [expr {$y + 0.15}]
+tie CLAMP_N vss [expr {$ytap(NM) + 0.3}]
+set xtap [expr {[get CLAMP_N right] + 0.4}]
+tap n $xtap [get CLAMP_N db] [expr {$xtap + $tapw}] [get CLAMP_N dt]
+rect nwell [expr {[get CLAMP_N left] - 0.2}] [expr {[get CLAMP_N db] - 0.31}] [expr {$xtap + $tapw + 0.2}] \
+    [expr {[get CLAMP_N dt] + 0.5}]
+set xtap [expr {$xtap + 0.3}]
+set ytap_n [expr {[get CLAMP_N db] + 0.22}]
+set yvdd [expr {$yrow(NM) + 2.25}]
+via1 $xtap $ytap_n
+rect metal2 [expr {[lindex [pick NFB vdd] end] - 0.2}] [expr {$yvdd - 0.15}] [expr {$xtap + 0.15}] [expr {$yvdd + 0.15}]
+rect metal2 [expr {$xtap - 0.15}] [expr {$yvdd - 0.15}] [expr {$xtap + 0.15}] $ytap_n
+rect metal2 [expr {$xtap - 0.2}] [expr {$ytap_n - 0.16}] [expr {$xtap + 0.2}] [expr {$ytap_n + 0.16}]
+
+# Clamp cascode_p from feed_p right of the columns, under the vdd rail
+set xclamp [expr {$columnx(feed_n,R) + 0.6 + [width clamp_p] / 2.0}]
+put CLAMP_P clamp_p $xclamp [expr {$ytap(vdd) - 0.5 - $clamp_width}] {vdd cascode_p}
+tie CLAMP_P vdd [expr {$ytap(vdd) + 0.3}]
+set y [expr {[get CLAMP_P db] - [get CLAMP_P gap]}]
+set x [switch_gate CLAMP_P $y]
+rect metal2 [expr {$columnx(feed_p,R) - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
+lappend hook(feed_p,R) $y
+set xsource [strip CLAMP_P 1]
+set ysource [expr {[get CLAMP_P db] + 0.6}]
+via1 $xsource $ysource
+lassign $casbar(PK) x y
+via1 $x $y
+rect metal2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$xsource + 0.45}] [expr {$y + 0.15}]
+rect metal2 [expr {$xsource + 0.15}] [expr {$y - 0.15}] [expr {$xsource + 0.45}] [expr {$ysource + 0.15}]
+rect metal2 [expr {$xsource - 0.2}] [expr {$ysource - 0.15}] [expr {$xsource + 0.45}] [expr {$ysource + 0.15}]
+set xtap [expr {[get CLAMP_P right] + 0.6}]
+tap p $xtap [get CLAMP_P db] [expr {$xtap + $tapw}] [get CLAMP_P dt]
+
 # Resistor foot on metal3 into the capacitor's bottom plate
 set yfoot [expr {$yres - 13.2}]
 via1 $xres $yfoot
@@ -598,6 +816,8 @@ columnpin zp R [expr {$ytop - 0.8}] [expr {$ytop + 0.2}] 5
 columnpin feed_p R [expr {$ytop - 0.8}] [expr {$ytop + 0.2}] 6
 columnpin feed_n R [expr {$ytap(vss) - 0.2}] [expr {$ytap(vss) + 0.8}] 7
 columnpin ib L [expr {$ytop - 0.8}] [expr {$ytop + 0.2}] 8
+pin enable metal2 $xleft [expr {$yenable - 0.15}] [expr {$xleft + 0.5}] [expr {$yenable + 0.15}] 9
+pin enable_n metal2 $xleft [expr {$yenable_n - 0.15}] [expr {$xleft + 0.5}] [expr {$yenable_n + 0.15}] 10
 
 select top cell
 lassign [box values] x1 y1 x2 y2
