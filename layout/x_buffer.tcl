@@ -459,6 +459,8 @@ puts "x_buffer: wiring"
 tie P1 vdd [expr {$ytap(P1) + 0.3}]
 tie P2 vdd [expr {$ytap(P2) + 0.3}]
 foreach row {P1 P2} { dummy $row left; dummy $row right }
+# P1 and P2 share their gate contacts, and their Z+ copy units stand in the same columns,
+# so one cut line serves both rows
 set ydrive [expr {[get P1 db] - [get P1 gap]}]
 set ydrive_zp [expr {$yrow(P1) + 0.25}]
 lassign [gates P1 bottom $pattern(P1)] xdrive xdrive_zp

@@ -355,6 +355,50 @@ the bottom plates and a metal4 bar above the array. The cell grew to
 degrees at ff_hot and 76.2 at ss_cold, with 43.6 of loop gain at 50 kHz at
 ss_cold (`signoff sim ... stability` at each corner at 02560e5), against 61.7, 76.2 and 43.8 before.
 
+### X buffer switches, lag resistors and clamps
+
+The X buffer now carries the power-down switches, the Z+ copy gate resistors
+and the cascode gate clamps of its schematic, and grew to 163.7 x 103.8 um.
+No matched array, dummy or common-centroid order was moved.
+
+- The switches are nf 1 devices in the band between the nmos and pmos halves,
+  each under the metal3 column of the node it pulls. The pmos switches hang
+  from the P2 tap strip in a spur of the vdd well, and the nmos ones stand on
+  the N1 tap strip. xoff_drive is two halves of w=1. enable (y = 49.97 um) and
+  enable_n (y = 41.505 um) run on metal2 through the gate contacts and are
+  labelled at the left edge.
+- The Z+ copy units keep their places. Their runs of each gate contact line
+  are cut from the others and reach drive_zp over P1, or gate_n_zp in the gap
+  below their row, through metal1 stubs. The three nmos rows used to share
+  their gate contacts, which made every column of fingers one gate, so each
+  row now has its own contact line below it and the rows are 0.8 um apart
+  instead of 0.55 um.
+- xrg_p and xrg_n are the two segments of one res_high_po cell between the
+  right-hand columns and the Miller resistor. The bottom heads are held at the
+  lowest gate_n_zp line, so a change of `lag_length` at the top of
+  layout/x_buffer.tcl moves only the top heads. `clamp_width` and
+  `clamp_length` are set beside it.
+- xcl_n sits in a well of its own right of the nmos copy cascodes, with its
+  gate under the feed_n line. xcl_p sits right of the columns under the vdd
+  rail and takes its gate from the feed_p column.
+
+One DRC failure was met. The drive_zp riser at xrg_p and the vdd riser at the
+well tap of xcl_n ended on metal2 at the centre of a via1, which left less
+metal2 past the via than m2.5 allows. Both now end in a 0.4 x 0.32 um pad.
+
+The figures below are from `signoff run signoff/x_buffer.toml` at fcbb760,
+and the node capacitances are summed from its extracted netlist, coupling
+included. The coupling of each lagged node to its source (10 fF for drive_zp,
+29 fF for gate_n_zp) adds no lag to first order.
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| x_buffer_copy | 1.0068 | 1.0061 | 1.0056 |
+
+| Capacitance (fF) | drive | gate_n | drive_zp | gate_n_zp | x | All wiring |
+|---|---|---|---|---|---|---|
+| x_buffer at fcbb760 | 89 | 101 | 45 | 65 | 340 | 1688 |
+
 ## Real-number model
 
 The model's DAC paths take their DC gain from a 4 uA test current injected into
