@@ -120,7 +120,7 @@ device nbd nfet_01v8_lvt 0.42 6 1 bottom
 device nb nfet_01v8_lvt 0.42 6 2 bottom
 device nsk nfet_01v8 2 2 6 bottom
 device nskc nfet_01v8_lvt 5 1 4 bottom
-device pbp pfet_01v8_lvt 1 4 1 top
+device pbp pfet_01v8_lvt 1 8 1 top
 device pibc pfet_01v8_lvt 5 0.5 2 top
 device pib pfet_01v8_lvt 1 2 28 top
 device pstc pfet_01v8_lvt 5 0.5 4 top
@@ -155,7 +155,7 @@ place NB nb 62.18 $yNS
 place NBD2 nbd 75.65 $yNS
 place NSK nsk 85.0 $yNS
 place NSKC nskc 101.0 $yNS
-place PBP pbp 31.5 [expr {$yPS - 1}]
+place PBP pbp 27.5 [expr {$yPS - 1}]
 place PIBC pibc 37.5 [expr {$yPS - 5}]
 place PIB pib 40.5 [expr {$yPS - 1}]
 place PSTC pstc 106.5 [expr {$yPS - 5}]
