@@ -7,8 +7,11 @@ xenable_n_p enable_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 a
 
 * pin switch
 * It opens the pin from the diode, so a powered-down pin draws nothing. Pulling the
-* diode's gate low instead would sink the whole bias current. lvt for V_GS at 1.62 V.
+* diode's gate low instead would sink the whole bias current. The nfet alone, with its
+* source near 0.9 V, dropped 0.63 V at ss, -40 C and 1.62 V and starved the source
+* feeding the pin, so a pmos whose well sits on the pin carries the current there.
 xpin_switch ibias enable reference vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpin_switch_p ibias enable_n reference ibias sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * power-down, mirror and cascode gates to vss
 xoff_gate gate enable_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
