@@ -69,7 +69,7 @@ The sizes are the cells' outlines as `make layout` prints them.
 | Cell | Size (um) |
 |---|---|
 | follower | 108.3 x 55.1 |
-| x_buffer | 158.9 x 102.8 |
+| x_buffer | 163.7 x 103.8 |
 | z_mirror | 138.0 x 49.7 |
 
 ![follower](doc/layout_follower.png)
@@ -187,7 +187,8 @@ flow's own `make lvs` is not used, because it fails as installed.
 The datasheet, `doc/datasheet.md`, is the user guide of the macro.
 
 The trim yield over 200 mismatch samples at tt is recorded in
-`doc/trim_yield.md`, and the crossings of process, supply, temperature and
+`doc/trim_yield.md`, the balance over 100 mismatch samples at each corner in
+`doc/balance_yield.md`, and the crossings of process, supply, temperature and
 resistor corners in `doc/crossings.md`. The open items, with their reasons,
 are in `signoff/pending`. The design
 review is in `doc/design_review.rst`, and the failures met while designing in
@@ -214,6 +215,7 @@ These commands cover the work:
 | `make linearity` | Records the DC current over every code of both DACs from the model in `doc/model_records.md` |
 | `make model-thd` | Records the model's THD against amplitude and frequency in `doc/model_records.md` |
 | `make trim-yield` | Runs the trim bench on 200 mismatch samples at tt and records it in `doc/trim_yield.md` |
+| `make balance-yield` | Runs the transfer bench on 100 mismatch samples at each corner, with a seed of its own, and records the balance in `doc/balance_yield.md` |
 | `make crossings` | Runs the short benches and the trim at the crossings, recorded in `doc/crossings.md` |
 
 While designing, run one bench at one corner, for example
