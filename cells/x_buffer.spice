@@ -123,12 +123,13 @@ xcz_n zp cascode_n copy_zp_n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 
 xcf_n feed_n cascode_n copy_feed_n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * Z+ copy gate lag, one resistor a polarity
-* The Z- mirrors make ZN lag by about 0.2 degrees at 100 kHz, and each resistor lags its
+* The Z- mirrors make ZN lag by about 0.4 degrees at 100 kHz, and each resistor lags its
 * Z+ copy group to match. The pmos copies stand for the nmos mirror, which the pmos feed
-* copy drives, and the nmos copies for the pmos mirror. At 8.1 kOhm (tt) the transfer
-* bench leaves at most 0.05 percent of quadrature at tt, ss_cold and ff_hot.
-xrg_p drive drive_zp vss sky130_fd_pr__res_high_po w=1.41 l=124
-xrg_n gate_n gate_n_zp vss sky130_fd_pr__res_high_po w=1.41 l=124
+* copy drives, and the nmos copies for the pmos mirror. xrg_n (21.7 kOhm at tt) is longer
+* than xrg_p (8.1 kOhm) because the pmos mirror has the larger units. The transfer bench
+* leaves at most 0.11 percent of quadrature at tt, ss_cold and ff_hot.
+xrg_p drive drive_zp vss sky130_fd_pr__res_high_po w=1.41 l=34
+xrg_n gate_n gate_n_zp vss sky130_fd_pr__res_high_po w=1.41 l=91
 
 * miller capacitor, 4.4 pF above the 2.3 pF to 3 pF gate load
 * The 6 kOhm in series puts a left-half-plane zero near the second pole. A larger

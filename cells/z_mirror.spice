@@ -46,16 +46,16 @@ xn3 na vbn ns1 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.5
 
 * NMOS mirror reference, 4 units, 125 uA with 0.23 V across at ss, -40 C
 * l=4 halves the Vth spread of l=2, which set the balance under mismatch
-xn1a ns1 na vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xn1b ns1 na vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xn1c ns1 na vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xn1d ns1 na vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xn1a ns1 na vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn1b ns1 na vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn1c ns1 na vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn1d ns1 na vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * NMOS mirror copy, 4 units
-xn2a ns2 na vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xn2b ns2 na vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xn2c ns2 na vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xn2d ns2 na vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xn2a ns2 na vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn2b ns2 na vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn2c ns2 na vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn2d ns2 na vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xn4 zn vbn ns2 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * PMOS mirror input, holds feed_n at the replica level
@@ -64,18 +64,20 @@ xncg pb vgn feed_n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=4
 xp7 pb vbp ps1 vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * PMOS mirror reference, 5 units, 125 uA with 0.19 V across at ss, -40 C
-xp5a ps1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xp5b ps1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xp5c ps1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xp5d ps1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xp5e ps1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* w=36 l=3.6 has 3.2 times the area of w=20 l=2, so 1.8 times less Vth spread at the same
+* current density. Larger units lag ZN past the 1 percent of z_mirror_error at ff_hot.
+xp5a ps1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=3.6 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xp5b ps1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=3.6 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xp5c ps1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=3.6 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xp5d ps1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=3.6 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xp5e ps1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=3.6 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * PMOS mirror copy, 5 units
-xp6a ps2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xp6b ps2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xp6c ps2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xp6d ps2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xp6e ps2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xp6a ps2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=3.6 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xp6b ps2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=3.6 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xp6c ps2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=3.6 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xp6d ps2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=3.6 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xp6e ps2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=3.6 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xp8 zn vbp ps2 vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * fixed steering source, 8 units, 10 uA
