@@ -277,6 +277,95 @@ On the same runs the clamps cost about 5 degrees of common-mode margin (cm_pm_de
 from 61.0 to 55.9 at tt, stability bench), and the gate resistors raise the
 output noise from 18.3 to 19.2 pA/rtHz at tt (noise bench).
 
+#### Random term
+
+The figures below are from the transfer bench on schematics of every cell
+(`signoff sim` on a copy of signoff/giant_balance.toml without its `[[cell]]`
+blocks, 24 samples, `--seed 7`), so they differ from the table above, which
+had the drawn follower. The kit's mismatch is a threshold shift of 10.9 mV um
+for pfet_01v8_lvt and 5.5 mV um for nfet_01v8_lvt, over the square root of the
+gate area. Resizing a device keeps its draw, so two runs with the same device
+order compare the same samples.
+
+To find the groups that set the in-phase sigma at ss_cold, mismatch was left on
+one group at a time (mult=1e6 on every other transistor). Removing it from one
+group at a time also put the pmos groups first, but it raised the sigma to
+0.542 with the Z- nmos mirror removed, so on 24 samples only the first method
+gives shares that add up (0.52 percent in quadrature sum against 0.494).
+
+| Group with mismatch | In-phase sigma (%) |
+|---|---|
+| all (reference) | 0.494 |
+| X buffer pmos feed copy (xpf) | 0.287 |
+| Z- mirror pmos units (xp5, xp6) | 0.283 |
+| X buffer pmos Z+ copy (xpz) | 0.226 |
+| Z- mirror nmos units (xn1, xn2) | 0.179 |
+| X buffer nmos Z+ copy (xnz) | 0.107 |
+| X buffer nmos feed copy (xnf) | 0.102 |
+| X buffer pmos or nmos output (xpo, xno) | 0.026 |
+| none | 0.026 |
+
+The output units do not count, because the Z+ and feed copies share their
+gates. The X buffer cascodes, its bias and the other blocks each changed the
+sigma by less than 0.005 when removed.
+
+| Run | Corner | Nominal (in phase, quadrature) | Mean | Sigma | Worst | Mean + 3 sigma | Sigma in phase | Sigma quadrature |
+|---|---|---|---|---|---|---|---|---|
+| 130dd2a | tt | 0.037 (-0.030, -0.021) | 0.265 | 0.199 | 0.600 | 0.861 | 0.332 | 0.011 |
+| 130dd2a | ss_cold | 0.076 (+0.068, -0.034) | 0.396 | 0.288 | 0.996 | 1.262 | 0.494 | 0.012 |
+| 130dd2a | ff_hot | 0.113 (-0.104, +0.045) | 0.243 | 0.157 | 0.577 | 0.714 | 0.266 | 0.010 |
+| 679e01b | tt | 0.098 (-0.052, -0.082) | 0.243 | 0.146 | 0.532 | 0.681 | 0.274 | 0.019 |
+| 679e01b | ss_cold | 0.145 (+0.034, -0.141) | 0.385 | 0.220 | 0.911 | 1.046 | 0.422 | 0.023 |
+| 679e01b | ff_hot | 0.194 (-0.139, +0.135) | 0.253 | 0.114 | 0.506 | 0.595 | 0.216 | 0.016 |
+| 77b30c6 | tt | 0.049 (-0.039, -0.029) | 0.228 | 0.145 | 0.479 | 0.663 | 0.271 | 0.011 |
+| 77b30c6 | ss_cold | 0.119 (+0.050, -0.108) | 0.371 | 0.208 | 0.765 | 0.996 | 0.415 | 0.013 |
+| 77b30c6 | ff_hot | 0.163 (-0.123, +0.106) | 0.236 | 0.115 | 0.472 | 0.582 | 0.214 | 0.010 |
+
+Figures are the balance in percent of I_ZP.
+
+- Attempt 1 (679e01b): four times the gate area on both Z- mirrors at the same
+  W/L (pmos units w=40 l=4, nmos units w=40 l=8), and both Z+ gate resistors
+  lengthened from l=34 to l=124 to match the longer mirror lag. The in-phase
+  sigma fell by 15 to 19 percent at the three corners. The lag spread between
+  ss_cold and ff_hot grew with the lag, so the quadrature could only be
+  centred at -0.14 and +0.14 percent, and z_mirror_error rose to 1.41, 1.18
+  and 1.65 percent (tt, ss_cold, ff_hot). Not kept.
+- Attempt 2 (77b30c6, kept): the z_mirror_gain bench showed that the pmos
+  mirror buys more sigma for its lag than the nmos mirror, so only the pmos
+  units grew, to w=36 l=3.6 (3.2 times the area), and only xrg_n was
+  lengthened, to l=91. The in-phase sigma is within 2 percent of attempt 1,
+  and z_mirror_error is 0.73, 0.61 and 0.88 percent.
+- Twice the area on every pmos unit of the X buffer (w=11.3 l=2.83, all 30
+  units) was tried on the stability bench alone. It lowered x_pm_deg at ff_hot
+  from 63.5 to 59.0 degrees and x_gain_50k at ss_cold from 37.1 to 34.0, so it
+  was not taken further. The copies have no headroom for a lower g_m/I or for
+  source degeneration, because they run 0.36 V across at 0.96 V of V_SG at the
+  ss_cold peak (a transient of the transfer deck at 130dd2a).
+
+The aim of at most 0.2 percent of sigma on each part is missed at every
+corner, with an in-phase sigma of 0.27, 0.415 and 0.21 percent at tt, ss_cold
+and ff_hot. The aim of at most 0.85 percent of mean + 3 sigma is met at tt and
+ff_hot and missed at ss_cold (0.996). The X buffer's pmos copies now set most of it, and they sit inside
+the X loop. The other rows on the same schematics, before and after:
+
+| Row | Corner | 130dd2a | 77b30c6 |
+|---|---|---|---|
+| x_pm_deg | tt, ss_cold, ff_hot | 68.3, 77.1, 63.5 | 68.7, 77.3, 64.0 |
+| x_gain_50k | tt, ss_cold, ff_hot | 49.9, 37.1, 49.2 | 49.9, 37.1, 49.1 |
+| x_ugf_spread | tt, ss_cold, ff_hot | 1.20, 1.40, 1.28 | 1.20, 1.37, 1.29 |
+| cm_pm_deg | tt, ss_cold, ff_hot | 53.6, 57.9, 53.5 | 53.6, 58.0, 53.4 |
+| thd (dB) | tt, ss_cold, ff_hot | -52.2, -59.9, -54.0 | -49.3, -54.5, -50.9 |
+| noise (pA/rtHz) | tt, ss_cold, ff_hot | 18.6, 17.3, 20.9 | 19.3, 17.9, 21.5 |
+| z_mirror_error (%) | tt, ss_cold, ff_hot | 0.42, 0.38, 0.50 | 0.73, 0.61, 0.88 |
+| x_buffer_copy | tt, ss_cold, ff_hot | 1.006, 1.005, 1.005 | 1.006, 1.006, 1.005 |
+| function (uA) | ss_cold | 90.2 | 90.2 |
+| quiescent (mW) | tt | 0.617 | 0.617 |
+
+Note that x_gain_50k at ss_cold was already below its limit of 40 on these
+schematics before this work, and also with the drawn follower (37.4). The
+THD falls by 3 to 5 dB because the two Z+ copy groups now lag by different
+amounts. The longer xrg_n adds about 0.7 pA/rtHz of output noise.
+
 ### Trim settling and the search clock
 
 A 16 LSB step of the X code (32 to 48, the largest step of a search) on the
