@@ -64,18 +64,20 @@ xncg pb vgn feed_n vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=4
 xp7 pb vbp ps1 vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * PMOS mirror reference, 5 units, 125 uA with 0.19 V across at ss, -40 C
-xp5a ps1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp5b ps1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp5c ps1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp5d ps1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp5e ps1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* w=36 l=3.6 has 3.2 times the area of w=20 l=2, so 1.8 times less Vth spread at the same
+* current density. Larger units lag ZN past the 1 percent of z_mirror_error at ff_hot.
+xp5a ps1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=3.6 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xp5b ps1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=3.6 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xp5c ps1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=3.6 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xp5d ps1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=3.6 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xp5e ps1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=3.6 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * PMOS mirror copy, 5 units
-xp6a ps2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp6b ps2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp6c ps2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp6d ps2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp6e ps2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp6a ps2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=3.6 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xp6b ps2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=3.6 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xp6c ps2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=3.6 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xp6d ps2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=3.6 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xp6e ps2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=3.6 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xp8 zn vbp ps2 vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * fixed steering source, 8 units, 10 uA
