@@ -361,8 +361,13 @@ the X loop. The other rows on the same schematics, before and after:
 | function (uA) | ss_cold | 90.2 | 90.2 |
 | quiescent (mW) | tt | 0.617 | 0.617 |
 
-Note that x_gain_50k at ss_cold was already below its limit of 40 on these
+Note that x_gain_50k at ss_cold read below its limit of 40 on these
 schematics before this work, and also with the drawn follower (37.4). The
+cause was the ibias pin switch, which starved the bias source at ss_cold (see
+Power-down, failures met), and it was mended at 2ef3bab after these runs. The
+ss_cold figures of this table were therefore taken with 8.4 uA of bias in
+place of 10 uA, and the whole run and `make balance-yield` give the figures
+of the mended circuit. The
 THD falls by 3 to 5 dB because the two Z+ copy groups now lag by different
 amounts. The longer xrg_n adds about 0.7 pA/rtHz of output noise.
 
@@ -635,6 +640,15 @@ edge.
   125 nA, so it catches a code lost over the cycle.
 - With enable held low through the wake-up run, the wake-up row reads 999 us,
   so a macro that never wakes fails it.
+
+- The ibias pin switch was first a lone nfet_01v8_lvt. Its source sits at the
+  diode's level, near 0.9 V, so at ss, -40 C and 1.62 V it had 0.76 V of V_GS
+  less its body effect, dropped 0.63 V at 10 uA, and pushed the pin to 1.49 V.
+  The bench's pfet mirror then left saturation and gave 8.4 uA, which cut the
+  X loop's gain at 50 kHz to 37.1 against 40 at ss_cold (stability bench on
+  the drawn cells). A pfet_01v8_lvt in parallel, whose well sits on the pin,
+  now carries the current there. The pin sits at 0.95 V, the source gives
+  9.95 uA, and the gain at 50 kHz is 43.0 at ss_cold.
 
 ### Supply limits at ss_cold and ff_hot
 
