@@ -157,7 +157,7 @@ Figures from `signoff run in .ci/run on a clean clone of 232a492, with the locke
 | \|I_ZN + I_F\| as a share of I_F at 100 kHz, 100 uA peak, where I_F is the net current of the two feed copies, ZN returned to VMID through 2 kOhm | at most 1 | 0.53142 | % | ss_cold | met | extracted |
 <!-- end of results of z_mirror -->
 
-Four faults are planted by the sign-off in a copy of the project, each a slip
+Five faults are planted by the sign-off in a copy of the project, each a slip
 that a designer could make, and each must turn a passing row into a failing
 one.
 
@@ -167,6 +167,7 @@ one.
 | cm_loop_inputs_swapped | The gates of the common-mode amplifier pair are swapped, so the loop's feedback turns positive | startup, giant_balance configuration |
 | x_dac_bits_swapped | The core wires trim3 and trim4 to each other's bit of the X DAC, so the DAC alone measures right but the macro is 8 LSB off wherever one of the two is set | model_agreement, giant_balance configuration |
 | sar_z_sign_inverted | The Z- search keeps the bit on the opposite sign, so it runs the code to a limit | sar_bench, giant_balance configuration |
+| cm_loop_sense_cut_shorted | The gates of the sense-cut transmission gates are tied to the rails instead of enable and enable_n, so the sense path still joins ZP to ZN when powered down | powerdown_zp_zn_resistance, giant_balance configuration |
 
 ## Model, trim logic and flow
 
