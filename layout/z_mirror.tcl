@@ -110,7 +110,8 @@ puts "z_mirror: generating devices"
 # Generate device cells
 device nm nfet_01v8_lvt 10 4 18 top
 device nc nfet_01v8_lvt 5 1 12 top
-device pm pfet_01v8_lvt 5 2 42 bottom
+device pm pfet_01v8_lvt 9 3.6 22 bottom
+device pmu pfet_01v8_lvt 9 3.6 22 top
 device pc pfet_01v8_lvt 5 1 32 bottom
 device ncg nfet_01v8_lvt 5 0.5 4 bottom
 device nrep nfet_01v8_lvt 1 0.5 1 bottom
@@ -146,6 +147,9 @@ set yNS 20.0
 set yPS 34.4
 set yPC 36.5
 set yPM 42.5
+set yband 52.35
+set yPMU 53.2
+set yrail 63.1
 
 place NM nm [expr {$xc - 38.755}] $yNM
 place N3 nc [expr {$xc - 16.27}] $yNC
@@ -161,7 +165,8 @@ place PIB pib 40.5 [expr {$yPS - 1}]
 place PSTC pstc 106.5 [expr {$yPS - 5}]
 place P7 pc [expr {$xc - 42.07}] $yPC
 place P8 pc [expr {$xc + 0.5}] $yPC
-place PM pm [expr {$xc - 48.235}] $yPM
+place PM pm [expr {$xc - 42.935}] $yPM
+place PMU pmu [expr {$xc - 42.935}] $yPMU
 
 # Put the common-gate inputs and replicas at the free ends of the mirrors
 place PREP prep 22.3 1.9
@@ -189,11 +194,11 @@ puts "z_mirror: taps and wells"
 
 # Draw rails and taps
 set width 138.0
-set height 49.7
+set height [expr {$yrail + 1.2}]
 rect metal1 0 0 $width 1.0
 tap p 0.3 0.2 [expr {$width - 0.3}] 0.8
-rect metal1 0 48.5 $width 49.5
-tap n 17.6 48.7 117.4 49.3
+rect metal1 0 $yrail $width [expr {$yrail + 1.0}]
+tap n 17.6 [expr {$yrail + 0.2}] 117.4 [expr {$yrail + 0.8}]
 rect metal1 15.6 25.6 114.1 26.6
 tap p 15.6 25.8 114.1 26.4
 rect metal1 15.6 0 16.2 42.0
@@ -202,14 +207,17 @@ rect metal1 113.5 0 114.1 26.6
 tap p 113.5 0.2 114.1 26.4
 rect metal1 17.6 27.6 117.4 28.6
 tap n 25.6 27.8 117.4 28.4
-rect metal1 17.6 42.5 18.2 49.5
-tap n 17.6 42.7 18.2 49.3
-rect metal1 116.8 27.6 117.4 49.5
-tap n 116.8 27.8 117.4 49.3
+rect metal1 17.6 42.5 18.2 [expr {$yrail + 1.0}]
+tap n 17.6 42.7 18.2 [expr {$yrail + 0.8}]
+rect metal1 116.8 27.6 117.4 [expr {$yrail + 1.0}]
+tap n 116.8 27.8 117.4 [expr {$yrail + 0.8}]
+
+# Tap the well between the two pmos mirror rows
+tap n 17.6 [expr {$yband - 0.45}] 117.4 [expr {$yband + 0.45}]
 
 # Cut a substrate notch for xncg out of the main well
-rect nwell 25.25 27.6 117.6 49.5
-rect nwell 17.4 42.32 25.25 49.5
+rect nwell 25.25 27.6 117.6 [expr {$yrail + 1.0}]
+rect nwell 17.4 42.32 25.25 [expr {$yrail + 1.0}]
 
 # Tie the well island of xpcg up to the vdd band
 rect nwell 20.75 1.4 28.35 12.1
@@ -374,7 +382,8 @@ set inner {}
 for {set k 0} {$k <= 32} {incr k} { if {$k % 2} { lappend inner $k } else { lappend outer $k } }
 bus 37.5 [link P7 $outer 37.5]
 bus 37.5 [link P8 $outer 37.5]
-foreach k $inner {
+# The first drain lies under the gate tie of a mirror dummy and joins the xncg drains on metal2 instead.
+foreach k [lrange $inner 1 end] {
     set x [strip P7 $k]
     rect metal1 [expr {$x - 0.115}] [expr {$yPC + 4.8}] [expr {$x + 0.115}] [expr {$ypb + 0.115}]
 }
@@ -385,32 +394,42 @@ via1 [strip NB 2] $yvbp h
 rect metal2 [expr {[strip NB 2] - 0.2}] [expr {$yvbp - 0.2}] [expr {[strip NB 2] + 0.2}] [expr {$yvbp + 0.2}]
 jumper [strip NB 2] 21.5 $yvbp
 
-# Wire the pmos mirror, A B B A five times between dummy fingers
-set psrc {0 42}
-set ps1 {}
-set ps2 {}
-set g 0
-foreach letter [split [string repeat ABBA 5] ""] {
-    lappend psrc [expr {1 + 2 * $g}] [expr {3 + 2 * $g}]
-    if {$letter eq "A"} { lappend ps1 [expr {2 + 2 * $g}] } else { lappend ps2 [expr {2 + 2 * $g}] }
-    incr g
+# Wire the pmos mirror in two rows between dummy fingers
+# The upper row repeats the lower one end for end, so A and B share one centroid.
+set psrc {0 22}
+for {set k 1} {$k < 22} {incr k 2} { lappend psrc $k }
+foreach row {PM PMU} order {ABBAABBAAB BAABBAABBA} y1 {45.5 56.2} y2 {48.5 59.2} {
+    set ps1 {}
+    set ps2 {}
+    set g 0
+    foreach letter [split $order ""] {
+        if {$letter eq "A"} { lappend ps1 [expr {2 + 2 * $g}] } else { lappend ps2 [expr {2 + 2 * $g}] }
+        incr g
+    }
+    reach $row $psrc $yband
+    tie $row 0 0
+    tie $row 21 22
+    gates $row 1 20
+    bus $y1 [link $row $ps1 $y1]
+    bus $y2 [link $row $ps2 $y2]
 }
-reach PM [lsort -integer -unique $psrc] 49.0
-tie PM 0 0
-tie PM 41 42
-gates PM 1 40
-bus 44.5 [link PM $ps1 44.5]
-bus 46.0 [link PM $ps2 46.0]
-jumper [expr {$xc - 20}] 37.5 44.5
-jumper [expr {$xc + 20}] 37.5 46.0
+
+# Take ps1 and ps2 up both rows on metal3
+column [expr {$xc - 20}] 37.5 56.2
+foreach y {37.5 45.5 56.2} { via2 [expr {$xc - 20}] $y }
+column [expr {$xc + 20}] 37.5 59.2
+foreach y {37.5 48.5 59.2} { via2 [expr {$xc + 20}] $y }
+
+# Join the two gate bars at the centre
+set ypbu [pady PMU]
+stack $xc $ypb h
+stack $xc $ypbu h
+column $xc $ypb $ypbu
 
 puts "z_mirror: pmos mirror input"
 
-# Raise the xncg drains straight onto the pb bar
-foreach k {1 3} {
-    set x [strip NCG $k]
-    rect metal1 [expr {$x - 0.115}] [expr {$yPC + 4.8}] [expr {$x + 0.115}] [expr {$ypb + 0.115}]
-}
+# Join the xncg drains to the first reference cascode drains
+bus 40.0 [concat [link NCG {1 3} 40.0] [link P7 {1 3} 40.0]]
 bus 38.5 [concat [link NCG {0 2 4} 38.5] 0.2]
 
 # Feed vgn from the resistor string to xncg and its replica
@@ -460,8 +479,8 @@ proc gatevia {name y {k 0}} {
     return $x
 }
 
-# Run enable over the vdd rail and enable_n between the rails
-set yenable 48.0
+# Run enable over the tap between the pmos mirror rows and enable_n between the rails
+set yenable $yband
 set yenable_n 27.1
 track $yenable 0 $width
 track $yenable_n 0 $width
@@ -515,7 +534,13 @@ via1 [strip OFF_IB 0] 34.72
 via1 [expr {[finger PIB 26] + 0.3}] $ygp h
 track $ygp [expr {[finger PIB 26] + 0.1}] [expr {[strip OFF_IB 0] + 0.2}]
 rect metal1 109.2 [expr {$yvbp - 0.115}] [expr {[strip OFF_VBP 0] + 0.115}] [expr {$yvbp + 0.115}]
-rect metal1 [expr {[strip OFF_PB 0] - 0.115}] 41.5 [expr {[strip OFF_PB 0] + 0.115}] [expr {$ypb + 0.115}]
+
+# Bring pb to xoff_pb on metal2, because the gate tie of a mirror dummy lies above it
+via1 [strip OFF_PB 0] 41.0
+set x [finger PM 20]
+track 41.0 [expr {$x - 0.15}] [expr {[strip OFF_PB 0] + 0.16}]
+rect metal2 [expr {$x - 0.15}] 40.85 [expr {$x + 0.15}] $ypb
+via1 $x $ypb h
 foreach name {OFF_IB OFF_VBP OFF_PB} y {31.1 37.5 39.3} {
     track $y [expr {[gatevia $name $y] - 0.16}] 116.0
     via2 115.8 $y
@@ -568,11 +593,11 @@ proc pin {name layer x1 y1 x2 y2 index} {
     label $name c $layer
     port make $index
 }
-pin vdd metal1 0 48.5 1.0 49.5 1
+pin vdd metal1 0 $yrail 1.0 [expr {$yrail + 1.0}] 1
 pin vss metal1 0 0 1.0 1.0 2
 pin feed_p metal2 0 9.35 0.5 9.65 3
 pin feed_n metal2 0 38.35 0.5 38.65 4
-pin zn metal3 118.3 49.0 118.7 49.7 5
+pin zn metal3 118.3 [expr {$height - 0.7}] 118.7 $height 5
 pin cm_gate metal3 91.8 0 92.2 0.5 6
 pin ib metal2 0 35.3 0.5 35.6 7
 pin enable metal2 0 [expr {$yenable - 0.15}] 0.5 [expr {$yenable + 0.15}] 8
