@@ -436,8 +436,10 @@ resistor. On the extracted cells the stability bench gives 66.5 degrees at tt,
 and 76.7 on the schematics, with the crossover at 2.27 MHz at ss_cold.
 
 - The pmos mirror of the Z- mirror has 5 units a side, for which no
-  mirror-symmetric order exists, so each unit is split into two 2-finger
-  halves placed as (A B B A) five times.
+  mirror-symmetric order exists in one row. Each unit is split into two
+  2-finger halves, placed in two rows of ten between dummy fingers, (A B B A A
+  B B A A B) below and the same order end for end above, which gives A and B
+  one centroid.
 - The nmos output array of the X buffer has 5 units a group in three rows
   (A B C A C, B C A B B, C A B C A), which gives the three groups one centroid
   but leaves each row asymmetric.
@@ -462,7 +464,7 @@ on metal2 lines across the whole cell, labelled at the left edge.
 | Cell | enable | enable_n |
 |---|---|---|
 | follower | y = 40.9 um, through the free top of the cascode row | y = 8.85 um, over a substrate tap strip |
-| z_mirror | y = 48.0 um, under the vdd rail | y = 27.1 um, between the vss and vdd rails |
+| z_mirror | y = 52.35 um, over the well tap between the pmos mirror rows | y = 27.1 um, between the vss and vdd rails |
 
 Three failures were met on the Z- mirror:
 
@@ -483,6 +485,32 @@ The cells then pass DRC and LVS, and the planted mirror fault is still caught
 |---|---|---|---|---|---|
 | follower | follower_gain (dB) | 70.8 | 70.2 | 56.9 | 610 |
 | z_mirror | z_mirror_error (%) | 0.46 | 0.53 | 0.53 | 750 |
+
+### Z- pmos mirror at w=36 l=3.6
+
+The pmos mirror units grew from w=20 l=2 to w=36 l=3.6 (77b30c6). One row of
+2-finger halves at w=9 would be about 164 um long, so the halves sit in two
+rows of 85.9 um, centred over the cascodes xp7 and xp8. Each row has its own
+pb gate bar, on the side away from the other row, and a metal3 column at the
+cell centre joins the two bars. An n-tap between the rows takes vdd to the
+sources of both. ps1 and ps2 rise from the cascode sources through both rows on
+metal3 columns 20 um either side of the centre. The cell grew from 138.0 x 49.7
+um to 138.0 x 64.3 um (8873 um2).
+
+The rows are 10.6 um shorter than the old one, so their end dummies tie their
+gates to vdd just above two pb drains that used to rise straight onto the bar.
+The first drain of xp7 now joins the xncg drains on metal2 at y = 40.0 um, and
+xoff_pb reaches the end of the bar on metal2. No DRC or LVS failure was met.
+
+| z_mirror_error (%) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| schematic | 0.73 | 0.61 | 0.88 |
+| extracted | 0.75 | 0.62 | 0.90 |
+
+On the extracted cell the wiring is 163 fF on pb, 72 fF on na and 76 fF on zn,
+987 fF in all. The planted mirror fault is still caught (19.86 to 19.96
+percent). The extracted figures are from `signoff run signoff/z_mirror.toml`
+at 2f1fc6f.
 
 ### Miller capacitor array
 
