@@ -497,10 +497,11 @@ sources of both. ps1 and ps2 rise from the cascode sources through both rows on
 metal3 columns 20 um either side of the centre. The cell grew from 138.0 x 49.7
 um to 138.0 x 64.3 um (8873 um2).
 
-The rows are 10.6 um shorter than the old one, so their end dummies tie their
-gates to vdd just above two pb drains that used to rise straight onto the bar.
-The first drain of xp7 now joins the xncg drains on metal2 at y = 40.0 um, and
-xoff_pb reaches the end of the bar on metal2. No DRC or LVS failure was met.
+The rows are 10.6 um shorter than the old one, so the xncg drains, the first
+drain of xp7 and the drain of xoff_pb no longer lie under the pb bar, and the
+gate ties of the end dummies to vdd stand in their way. The xncg drains and the
+first drain of xp7 now join on metal2 at y = 40.0 um, and xoff_pb reaches the
+end of the bar on metal2. No DRC or LVS failure was met.
 
 | z_mirror_error (%) | tt | ss_cold | ff_hot |
 |---|---|---|---|
