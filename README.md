@@ -70,7 +70,7 @@ The sizes are the cells' outlines as `make layout` prints them.
 |---|---|
 | follower | 108.3 x 55.1 |
 | x_buffer | 163.7 x 103.8 |
-| z_mirror | 138.0 x 49.7 |
+| z_mirror | 138.0 x 64.3 |
 
 ![follower](doc/layout_follower.png)
 ![x_buffer](doc/layout_x_buffer.png)
