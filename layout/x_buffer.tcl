@@ -4,7 +4,8 @@ set out build/layout
 file mkdir $out
 
 # Z+ copy gate lag resistors and cascode gate clamps
-set lag_length 34
+set lag_length_p 34
+set lag_length_n 91
 set clamp_width 4
 set clamp_length 0.5
 
@@ -272,8 +273,17 @@ mos clamp_n pfet_01v8_lvt $clamp_width $clamp_length 1 1 0
 set rescell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 24.4 \
     m 1 nx 1 guard 0 full_metal 1]
 set capcell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 23.4 l 23.4 nx 2 ny 2]
-set lagcell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l $lag_length \
-    m 1 nx 2 guard 0 full_metal 1]
+set lagcell_p [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l $lag_length_p \
+    m 1 nx 1 guard 0 full_metal 1]
+
+# xrg_n is folded into a two-finger snake, so LVS and the extracted netlist see one device.
+# Magic counts the bend as 0.27 um of length, so the fingers are drawn that much shorter.
+# Keep the finger length on a 0.01 um step, because the generator draws a finer one off grid
+# and the extracted length then misses by up to 0.25 um.
+# The snake draws no metal on its heads, and both heads sit at the bottom.
+set lagcell_n [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 \
+    l [format %.2f [expr {($lag_length_n - 0.27) / 2.0}]] m 1 nx 2 snake 1 guard 0 full_metal 1]
+set lagheads_n [measure $lagcell_n xpolycontact]
 set caphalf 25.86
 
 load x_buffer_build
@@ -335,8 +345,10 @@ foreach net {drive gate_n x copy_zp_p copy_feed_p copy_zp_n copy_feed_n zp feed_
     set columnw($net,R) $w
     set x [expr {$x + $w / 2.0 + 0.4}]
 }
-set xlag [expr {$x + 2.445}]
-set xres [expr {$xlag + 3.855}]
+set xlag_p [grid [expr {$x + 1.5}]]
+set xlag_n [expr {$xlag_p + 1.89}]
+set xlag_gate [expr {$xlag_n + 1.89}]
+set xres [expr {$xlag_gate + 2.91}]
 set xcap [expr {$xres + 0.705 + 1.5 + $caphalf}]
 set xright [expr {$xcap + $caphalf + 0.5}]
 
@@ -407,16 +419,24 @@ set yres [expr {$yrow(P1) - 0.32 - 13.2}]
 box values 0 0 0 0
 getcell $rescell child 0 0 parent [grid $xres]um [grid $yres]um
 
-# Place the lag resistors between the columns and the Miller resistor, xrg_p on the left.
-# Their bottom heads stay level with the lowest gate_n_zp line, so a change of length
-# moves only the top heads.
-set xlag [grid $xlag]
-set ylag [grid [expr {[get N3 db] - 0.995 + $lag_length / 2.0 + 1.0}]]
+# Place the lag resistors between the columns and the Miller resistor, xrg_p on the left
+# and the two fingers of xrg_n right of it. Their bottom heads stay level with the lowest
+# gate_n_zp line, so a change of length moves only the top heads and the bend.
+set ylag_bottom [grid [expr {[get N3 db] - 0.995}]]
+set ylag [grid [expr {$ylag_bottom + $lag_length_p / 2.0 + 1.0}]]
 box values 0 0 0 0
-getcell $lagcell child 0 0 parent ${xlag}um ${ylag}um
-set xlag_p [expr {$xlag - 0.945}]
-set xlag_n [expr {$xlag + 0.945}]
-set ylag_top [expr {$ylag + $lag_length / 2.0 + 1.0}]
+getcell $lagcell_p child 0 0 parent ${xlag_p}um ${ylag}um
+set ylag_top [expr {$ylag + $lag_length_p / 2.0 + 1.0}]
+lassign $lagheads_n left bottom right top
+set ysnake [grid [expr {$ylag_bottom - ($bottom + $top) / 2.0}]]
+box values 0 0 0 0
+getcell $lagcell_n child 0 0 parent [grid [expr {($xlag_n + $xlag_gate) / 2.0}]]um ${ysnake}um
+
+# Contacts and metal1 on the snake heads, as the straight cell draws them
+foreach x [list $xlag_n $xlag_gate] {
+    rect mcon [expr {$x - 0.625}] [expr {$ylag_bottom - 0.99}] [expr {$x + 0.625}] [expr {$ylag_bottom + 0.99}]
+    rect metal1 [expr {$x - 0.655}] [expr {$ylag_bottom - 1.05}] [expr {$x + 0.655}] [expr {$ylag_bottom + 1.05}]
+}
 
 set ycap [expr {$yres + 7.0}]
 box values 0 0 0 0
@@ -480,7 +500,7 @@ rect metal2 [expr {[lindex $xdrive 0] - 0.2}] [expr {$ydrive - 0.15}] [expr {$xr
 lappend hook(drive,R) $ydrive
 via1 $xres $ydrive
 foreach x $xdrive_zp { stub $x $ydrive $ydrive_zp }
-rect metal2 [expr {[lindex $xdrive_zp 0] - 0.2}] [expr {$ydrive_zp - 0.15}] [expr {$xlag - 0.745}] \
+rect metal2 [expr {[lindex $xdrive_zp 0] - 0.2}] [expr {$ydrive_zp - 0.15}] [expr {$xlag_p + 0.2}] \
     [expr {$ydrive_zp + 0.15}]
 
 # Output nmos, lower row sources on buses to the ring
@@ -496,7 +516,7 @@ foreach row {N1 N2 N3} {
     lassign [gates $row bottom $pattern($row)] xs xzp
     bus $y $xs {gate_n,R}
     foreach x $xzp { stub $x $y $yzp }
-    rect metal2 [expr {[lindex $xzp 0] - 0.2}] [expr {$yzp - 0.15}] [expr {$xlag + 1.145}] [expr {$yzp + 0.15}]
+    rect metal2 [expr {[lindex $xzp 0] - 0.2}] [expr {$yzp - 0.15}] [expr {$xlag_n + 0.2}] [expr {$yzp + 0.15}]
     lappend ygate_n_zp $yzp
 }
 netbus N1 copy_feed_n [expr {$yrow(N1) + 0.45}] {copy_feed_n,L copy_feed_n,R}
@@ -636,13 +656,14 @@ via1 $xlag_p $y
 rect metal2 [expr {$columnx(drive,R) - 0.2}] [expr {$y - 0.15}] [expr {$xlag_p + 0.2}] [expr {$y + 0.15}]
 lappend hook(drive,R) $y
 
-# gate_n_zp lines joined over xrg_n into its bottom head, gate_n from its column into the top
+# gate_n_zp lines joined over xrg_n into its left head, gate_n from its column into the right
+# head below the drive line
 set y [lindex $ygate_n_zp end]
 via1 $xlag_n $y
 rect metal2 [expr {$xlag_n - 0.15}] $y [expr {$xlag_n + 0.15}] [lindex $ygate_n_zp 0]
-set y [expr {$ylag_top + 0.5}]
-via1 $xlag_n $y
-rect metal2 [expr {$columnx(gate_n,R) - 0.2}] [expr {$y - 0.15}] [expr {$xlag_n + 0.2}] [expr {$y + 0.15}]
+set y [expr {$ylag_bottom - 0.9}]
+via1 $xlag_gate $y
+rect metal2 [expr {$columnx(gate_n,R) - 0.2}] [expr {$y - 0.15}] [expr {$xlag_gate + 0.2}] [expr {$y + 0.15}]
 lappend hook(gate_n,R) $y
 
 puts "x_buffer: power-down switches and clamps"
