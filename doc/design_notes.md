@@ -513,11 +513,13 @@ No matched array, dummy or common-centroid order was moved.
   their gate contacts, which made every column of fingers one gate, so each
   row now has its own contact line below it and the rows are 0.8 um apart
   instead of 0.55 um.
-- xrg_p and xrg_n are the two segments of one res_high_po cell between the
-  right-hand columns and the Miller resistor. The bottom heads are held at the
-  lowest gate_n_zp line, so a change of `lag_length` at the top of
-  layout/x_buffer.tcl moves only the top heads. `clamp_width` and
-  `clamp_length` are set beside it.
+- xrg_p is a straight res_high_po cell right of the columns, and xrg_n is a
+  two-finger snake between it and the Miller resistor. The bottom heads of both
+  are held at the lowest gate_n_zp line. gate_n_zp enters the left head of the
+  snake, and gate_n the right one from below the drive line. A change of
+  `lag_length_p` or `lag_length_n` at the top of layout/x_buffer.tcl moves only
+  the top head of xrg_p or the bend of xrg_n. `clamp_width` and
+  `clamp_length` are set beside them.
 - xcl_n sits in a well of its own right of the nmos copy cascodes, with its
   gate under the feed_n line. xcl_p sits right of the columns under the vdd
   rail and takes its gate from the feed_p column.
@@ -538,6 +540,36 @@ included. The coupling of each lagged node to its source (10 fF for drive_zp,
 | Capacitance (fF) | drive | gate_n | drive_zp | gate_n_zp | x | All wiring |
 |---|---|---|---|---|---|---|
 | x_buffer at fcbb760 | 89 | 101 | 45 | 65 | 340 | 1688 |
+
+#### Longer nmos lag resistor
+
+xrg_n grew from l=34 to l=91 while xrg_p stayed at l=34. Drawn straight with
+its bottom head at the gate_n_zp lines, xrg_n would reach about 18 um above the
+vdd rail. It is drawn instead as the generator's two-finger snake, which Magic
+extracts as one device, so LVS compares it with the schematic directly. A split
+into series segments would also pass LVS, but the kit's model would then add a
+head resistance for each segment. Magic counts the bend as 0.27 um of length,
+so each finger is drawn (91 - 0.27) / 2 um long. The snake takes one more
+finger pitch (1.89 um), so the Miller resistor and capacitor moved right and
+the cell grew to 165.6 x 103.8 um (17188 um2).
+
+One failure was met. With the fingers at exactly 45.365 um, xrg_n extracted at
+l=91.235 instead of 91.0, because the generator draws a length finer than 0.01
+um off grid. The finger length is now rounded to 0.01 um, and xrg_n extracts at
+l=91.01.
+
+The figures below are from `signoff run signoff/x_buffer.toml` at 39a4ba8.
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| x_buffer_copy | 1.0068 | 1.0062 | 1.0056 |
+
+| Capacitance (fF) | drive | gate_n | drive_zp | gate_n_zp | x | All wiring |
+|---|---|---|---|---|---|---|
+| x_buffer at 39a4ba8 | 89 | 98 | 45 | 65 | 340 | 1686 |
+
+The coupling of each lagged node to its source is about as before (10 fF for
+drive_zp, 30 fF for gate_n_zp).
 
 ## Real-number model
 
