@@ -278,8 +278,8 @@ set lagcell_p [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 
 
 # xrg_n is folded into a two-finger snake, so LVS and the extracted netlist see one device.
 # Magic counts the bend as 0.27 um of length, so the fingers are drawn that much shorter.
-# Keep the finger length on a 0.01 um step, because the generator draws a finer one off grid
-# and the extracted length then misses by up to 0.25 um.
+# Keep the finger length on a 0.01 um step. At 45.365 um the generator drew the fingers off
+# grid, and the device extracted 0.235 um too long.
 # The snake draws no metal on its heads, and both heads sit at the bottom.
 set lagcell_n [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 \
     l [format %.2f [expr {($lag_length_n - 0.27) / 2.0}]] m 1 nx 2 snake 1 guard 0 full_metal 1]
