@@ -69,7 +69,7 @@ The sizes are the cells' outlines as `make layout` prints them.
 | Cell | Size (um) |
 |---|---|
 | follower | 108.3 x 55.1 |
-| x_buffer | 163.7 x 103.8 |
+| x_buffer | 165.6 x 103.8 |
 | z_mirror | 138.0 x 64.3 |
 
 ![follower](doc/layout_follower.png)
