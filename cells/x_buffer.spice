@@ -125,11 +125,12 @@ xcf_n feed_n cascode_n copy_feed_n vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad
 * Z+ copy gate lag, one resistor a polarity
 * The Z- mirrors make ZN lag by about 0.4 degrees at 100 kHz, and each resistor lags its
 * Z+ copy group to match. The pmos copies stand for the nmos mirror, which the pmos feed
-* copy drives, and the nmos copies for the pmos mirror. xrg_n (21.7 kOhm at tt) is longer
-* than xrg_p (8.1 kOhm) because the pmos mirror has the larger units. The transfer bench
-* leaves at most 0.11 percent of quadrature at tt, ss_cold and ff_hot.
+* copy drives, and the nmos copies for the pmos mirror. xrg_n (17.9 kOhm at tt) is longer
+* than xrg_p (8.1 kOhm) because the pmos mirror has the larger units. On the drawn cells
+* the transfer bench leaves at most 0.14 percent of quadrature at tt, ss_cold and ff_hot,
+* centred between ss_cold and ff_hot, whose lags differ by about 0.26 percent.
 xrg_p drive drive_zp vss sky130_fd_pr__res_high_po w=1.41 l=34
-xrg_n gate_n gate_n_zp vss sky130_fd_pr__res_high_po w=1.41 l=91
+xrg_n gate_n gate_n_zp vss sky130_fd_pr__res_high_po w=1.41 l=75
 
 * miller capacitor, 4.4 pF above the 2.3 pF to 3 pF gate load
 * The 6 kOhm in series puts a left-half-plane zero near the second pole. A larger

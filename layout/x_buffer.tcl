@@ -5,7 +5,7 @@ file mkdir $out
 
 # Z+ copy gate lag resistors and cascode gate clamps
 set lag_length_p 34
-set lag_length_n 91
+set lag_length_n 75
 set clamp_width 4
 set clamp_length 0.5
 
