@@ -60,10 +60,12 @@ trim-yield: all
 # The balance yield uses its own seed, so it draws other parts than the sign-off
 # run, and is recorded whether it meets the aim or not.
 BALANCE_SEED := 2027
+comma := ,
+space := $(subst ,, )
 
 balance-yield: all
 	-signoff sim $(CONFIG) transfer --corner tt,ss_cold,ff_hot --samples 100 --seed $(BALANCE_SEED) --out build/balance_yield
-	python3 doc/balance_yield.py build/balance_yield "make balance-yield at $$(git rev-parse --short HEAD), seed $(BALANCE_SEED), $$(date -u +%Y-%m-%d)" "the extracted $(DRAWN) (capacitance only), with the other cells as schematics" doc/balance_yield.md
+	python3 doc/balance_yield.py build/balance_yield "make balance-yield at $$(git rev-parse --short HEAD), seed $(BALANCE_SEED), $$(date -u +%Y-%m-%d)" "the extracted $(subst $(space),$(comma) ,$(DRAWN)) (capacitance only), with the other cells as schematics" doc/balance_yield.md
 
 # Model records use the model alone, with parameters from one model bench run
 # at tt, and are recorded whether they pass or not.
