@@ -371,6 +371,46 @@ of the mended circuit. The
 THD falls by 3 to 5 dB because the two Z+ copy groups now lag by different
 amounts. The longer xrg_n adds about 0.7 pA/rtHz of output noise.
 
+#### Lag retuned on the drawn cells
+
+With the bias source mended and the three cells redrawn, the transfer bench on
+the drawn cells (nominal, `signoff sim ... transfer --samples 0` at each
+corner) found the quadrature part at -0.10, -0.22 and +0.06 percent at tt,
+ss_cold and ff_hot with xrg_n at l=91, so the lag had been tuned on a starved
+bias. The two resistors move it differently:
+
+| xrg_p, xrg_n (um) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 34, 91 | 0.114 (-0.053, -0.101) | 0.222 (+0.053, -0.216) | 0.183 (-0.173, +0.059) |
+| 34, 75 | 0.052 (-0.049, -0.017) | 0.138 (+0.056, -0.126) | 0.218 (-0.170, +0.136) |
+| 34, 60 | 0.078 (-0.047, +0.062) | 0.072 (+0.058, -0.042) | 0.267 (-0.168, +0.208) |
+| 28, 81 | 0.170 (-0.055, +0.161) | 0.078 (+0.052, +0.059) | 0.342 (-0.176, +0.293) |
+
+Figures are the balance in percent, with the in-phase and quadrature parts in
+parentheses. Each micrometre of xrg_n moves the quadrature part by about 0.005
+percent alike at every corner, and each micrometre of xrg_p by about 0.035
+percent, slightly more at ss_cold. The spread of about 0.26 percent between
+ss_cold and ff_hot therefore stays, and l=75 for xrg_n centres it (kept, at
+81d2a7b). The in-phase part at ff_hot (-0.17) is the closest to its aim of 0.2.
+
+#### Balance yield
+
+`make balance-yield` at 81d2a7b (Balance yield document) ran 100 samples at each
+corner with seed 2027 on the drawn cells:
+
+| Corner | Mean + 3 sigma (%) | Worst (%) | Over 1 % | Sigma in phase (%) | Sigma quadrature (%) |
+|---|---|---|---|---|---|
+| tt | 0.659 | 0.813 | 0 of 100 | 0.244 | 0.009 |
+| ss_cold | 0.932 | 1.068 | 1 of 100 | 0.352 | 0.009 |
+| ff_hot | 0.645 | 0.761 | 0 of 100 | 0.192 | 0.008 |
+
+The aim of at most 0.85 percent of mean + 3 sigma is met at tt and ff_hot and
+missed at ss_cold. The aim of at most 0.2 percent of sigma on each part is met
+at ff_hot and missed at tt and ss_cold by the in-phase part, which the X
+buffer's pmos copies now set. Those copies sit inside the X loop and have no
+headroom at ss_cold for a lower g_m/I or degeneration (attempts above), so the
+aim stays open in the pending list with these figures.
+
 ### Trim settling and the search clock
 
 A 16 LSB step of the X code (32 to 48, the largest step of a search) on the
