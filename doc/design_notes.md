@@ -770,11 +770,14 @@ ratio bounds the figure.
 
 At -40 C every device but the short pfet_01v8 (0.25 pA above the floor)
 leaks less than ngspice's gmin of 1 pA/V a junction, so the ss_cold ratios
-are mostly those of that floor. The limits are 2.90 nA x 0.84
-= 2.4 nA at ss_cold and 2.90 nA x 304 = 880 nA at ff_hot. At ff_hot
-z_mirror carries 231 nA of the 372 nA, in its wide pfet_01v8_lvt mirrors and
-cascodes. The limits follow the tt figure, so they must be worked again
-whenever it moves.
+are mostly those of that floor. On the schematics the tt figure was 2.90 nA.
+On the drawn cells, with the pmos half of the pin switch, it is 4.08 nA
+(`signoff sim` of the powerdown bench at 92d9ad9), so the limits are
+4.08 nA x 0.84 = 3.4 nA at ss_cold and 4.08 nA x 304 = 1240 nA at ff_hot, where
+the same run reads 1.69 nA and 465 nA. On the schematics at ff_hot, z_mirror
+carried 231 nA of the 372 nA, in its wide pfet_01v8_lvt mirrors and cascodes.
+The limits follow the tt figure, so they must be worked again whenever it
+moves.
 
 ### Planted fault
 
@@ -782,6 +785,5 @@ whenever it moves.
 copy of the project at d7036b5 with the patch applied, the bench reads
 0.52, 0.58 and 0.48 MOhm between ZP and ZN at tt, ss_cold and ff_hot, against
 at least 100 MOhm. It also reads 763, 688 and 824 nA of pin current, and the
-other rows move by less than 0.2 percent. The faults check of `signoff run` cannot judge it
-yet. Its clean run fails because the drawn cells cannot be extracted until
-their layouts carry the enable and enable_n ports.
+other rows move by less than 0.2 percent. The faults check of `signoff run` judges it
+in the whole run, whose figures are in the README.
