@@ -290,10 +290,14 @@ Parts of the specification still open:
 | output_noise_stretch | missed stretch row after three recorded attempts, 20.8 pA/rtHz at ff_hot against 20, with 18.4 at tt and 17.8 at ss_cold (.ci/run at 731b7f7, b3973e5 and 1ccc153): the follower's nmos mirror was lengthened to l=6 (30.1 to about 18 at tt), and two shorter mirrors were tried (design notes, output noise) |
 <!-- end of specification of giant_balance -->
 
-Note that the balance row under mismatch is met with almost no margin at
-ss_cold. Its 10 samples there have a mean of 0.53 percent and a sigma of 0.23
-percent, so about 2 percent of parts are expected above 1 percent at that
-corner, and another mismatch draw of the same design gave 1.34 percent.
+The balance row under mismatch holds 10 samples a corner. Over 100 samples a
+corner with another seed (Balance yield document, `make balance-yield at
+81d2a7b`, on the drawn cells extracted), the mean plus three sigma of the
+balance is 0.659 percent at tt, 0.932 at ss_cold and 0.645 at ff_hot, and 1
+sample of 100 at ss_cold reads 1.068 percent. Expect about 1 percent of parts
+above the 1 percent limit at ss_cold. The spread is set by the in-phase part
+(0.35 percent sigma at ss_cold), because the part in quadrature has a sigma of
+0.01 percent.
 
 ### Drawn cells
 
