@@ -171,10 +171,11 @@ the finding. Figures are in the README.
        2 of 10 samples over 1 percent, because nominal error and copy and
        mirror mismatch were not budgeted together.
      - serious
-     - Larger nmos units in the X buffer and the Z- mirror, and equal
-       common-mode pole capacitors on zp and zn. ss_cold still reads about
-       1.02 percent in one sample of ten (design notes, balance under
-       mismatch).
+     - Larger nmos units in the X buffer and the Z- mirror, equal
+       common-mode pole capacitors on zp and zn, and later the balance work
+       of PR1 and PR5. The whole run at e16c193 reads 0.734 percent worst
+       (ss_cold). Over 100 samples a corner about 1 percent of parts are
+       over 1 percent at ss_cold (Balance yield document).
      - rows zp_transfer_mismatch, zn_transfer_mismatch and balance_mismatch
        at every corner
    * - DR21
@@ -274,9 +275,10 @@ whole macro, and are not built yet.
      - Raising the Z- mirror poles to remove the quadrature part costs at
        least 0.15 mW or 1.45 to 2.1 times the random term.
      - minor
-     - A res_high_po of 8.1 kOhm in each Z+ copy gate line lags the copies
-       like the mirror that the opposite feed copy drives. The quadrature
-       part is under 0.05 percent at every corner on the schematic.
+     - A res_high_po in each Z+ copy gate line (8.1 kOhm for the pmos
+       copies, 17.9 kOhm for the nmos copies) lags the copies like the mirror
+       that the opposite feed copy drives. The quadrature part is at most
+       0.14 percent at every corner on the drawn cells, from 0.36.
      - transfer bench at every corner, ``make balance-yield``,
        quiescent_power
    * - PR6
@@ -294,6 +296,30 @@ whole macro, and are not built yet.
        feeds ibias from a pfet mirror on vdd.
      - powerdown bench, row powerdown_supply, and every bench through
        benches/bias_source.inc
+
+Cases of the balance and power-down step
+----------------------------------------
+
+Figures are from `.ci/run` on a clean clone of e16c193, on the extracted
+follower, x_buffer and z_mirror with the other cells as schematics, unless
+another run is named.
+
+- Nominal balance: 0.05, 0.14 and 0.22 percent at tt, ss_cold and ff_hot,
+  from 0.40, 0.35 and 0.62 percent. The quadrature part is at most 0.14
+  percent and the in-phase part at most 0.18 percent.
+- Balance under mismatch (PR1): over 100 samples a corner, the mean plus
+  three sigma is 0.659, 0.932 and 0.645 percent, and the in-phase sigma 0.244,
+  0.352 and 0.192 percent, so the aim is met at ff_hot only
+  (`make balance-yield at 81d2a7b`). It stays in the pending list.
+- Power-down (PR4, PR6, PR7): every power-down row is met at every corner,
+  with 4.08 nA of supply current at tt, 39.0 nA of pin current at ff_hot,
+  2.64 us of wake-up and 39 pC of edge charge worst. The planted fault
+  cm_loop_sense_cut_shorted is caught by powerdown_zp_zn_resistance.
+- The ibias pin switch first starved the bias source at ss_cold, which cut the
+  X loop's gain at 50 kHz to 37.1. A pmos in a well on the pin mends it
+  (43.0 at ss_cold).
+- The cascode-gate clamps raise the printed drift to 527 nA worst, which
+  stays in the pending list.
 
 Cases of the trim, mismatch and layout step
 -------------------------------------------

@@ -79,34 +79,34 @@ The sizes are the cells' outlines as `make layout` prints them.
 ## Results
 
 <!-- results of giant_balance: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of 232a492, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
+Figures from `signoff run in .ci/run on a clean clone of e16c193, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
-| Load current amplitude, 10 kHz, 0.4 V peak input, typical | at least 95, at most 105 | 98.789 | uA | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Load current amplitude, 10 kHz, 0.4 V peak input, band set by the spread of R_X over corners and crossings plus 5 percent | at least 80, at most 125 | 90.276 | uA | ss_cold | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.9924 |  | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.99717 |  | ss_cold | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID | at most 1 | 0.61525 | % | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.98946 |  | ff_hot sample 1 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.99069 |  | ss_cold sample 1 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID, 10 mismatch samples at each process corner | at most 1 | 0.99981 | % | ss_cold sample 9 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Load-current THD at 50 kHz, 100 uA peak | at most -46 | -52.289 | dB | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| \|DC load current\| after trim, Y at VMID | at most 500 | 124.01 | nA | ss_cold temp=27 vdd=1.8 sample 14 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| \|DC load current\| before trim, printed only | no limit | 804.48 | nA | tt temp=27 vdd=1.8 sample 1 | measured on the schematic (stretch) | extracted follower, x_buffer, z_mirror; schematic rest |
-| Largest change of trimmed DC load current from -40 C to 85 C and 1.62 V to 1.98 V, printed only | no limit | 17.238 | nA | tt temp=27 vdd=1.8 sample 1 | measured on the schematic (stretch) | extracted follower, x_buffer, z_mirror; schematic rest |
-| \|DC current of the ZP pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 127.01 | nA | ss_cold temp=27 vdd=1.8 sample 14 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| \|DC current of the ZN pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 130.65 | nA | ss_cold temp=27 vdd=1.8 sample 20 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| X loop phase margin, 4 kOhm load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 61.621 | deg | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Common-mode loop phase margin, floating 4 kOhm load, worst of 0 and 5 pF on each output | at least 50 | 61.49 | deg | ss_cold | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| X loop phase margin, Randles load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 61.634 | deg | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Common-mode loop phase margin, floating Randles load, worst of 0 and 5 pF on each output | at least 50 | 61.454 | deg | ss_cold | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| I_Z+/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0069 |  | ss_cold | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| -I_Z-/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0096 |  | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Load current amplitude, 10 kHz, 0.4 V peak input, typical | at least 95, at most 105 | 99.177 | uA | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Load current amplitude, 10 kHz, 0.4 V peak input, band set by the spread of R_X over corners and crossings plus 5 percent | at least 80, at most 125 | 90.334 | uA | ss_cold | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.99303 |  | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.99473 |  | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID | at most 1 | 0.21815 | % | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.99049 |  | ff_hot sample 4 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.99202 |  | ff_hot sample 2 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID, 10 mismatch samples at each process corner | at most 1 | 0.73378 | % | ss_cold sample 8 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Load-current THD at 50 kHz, 100 uA peak | at most -46 | -49.745 | dB | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| \|DC load current\| after trim, Y at VMID | at most 500 | 134.63 | nA | tt temp=27 vdd=1.8 sample 2 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| \|DC load current\| before trim, printed only | no limit | 405.5 | nA | tt temp=27 vdd=1.8 sample 1 | measured on the schematic (stretch) | extracted follower, x_buffer, z_mirror; schematic rest |
+| Largest change of trimmed DC load current from -40 C to 85 C and 1.62 V to 1.98 V, printed only | no limit | 239.69 | nA | tt temp=27 vdd=1.8 sample 1 | measured on the schematic (stretch) | extracted follower, x_buffer, z_mirror; schematic rest |
+| \|DC current of the ZP pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 135.4 | nA | tt temp=27 vdd=1.8 sample 2 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| \|DC current of the ZN pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 114.12 | nA | ss_cold temp=27 vdd=1.8 sample 14 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| X loop phase margin, 4 kOhm load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 62.885 | deg | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Common-mode loop phase margin, floating 4 kOhm load, worst of 0 and 5 pF on each output | at least 50 | 53.899 | deg | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| X loop phase margin, Randles load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 62.873 | deg | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Common-mode loop phase margin, floating Randles load, worst of 0 and 5 pF on each output | at least 50 | 54.358 | deg | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| I_Z+/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0072 |  | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| -I_Z-/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0072 |  | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
 | Settling after a supply ramp: \|V_X - V_Y\| below 5 mV and load midpoint within 10 mV of VMID | at most 50 | 10.066 | us | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Quiescent power, bias input included, Y at VMID | at most 0.7 | 0.65156 | mW | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Output current noise at 10 kHz, estimated from .noise | at most 20 | 20.766 | pA/rtHz | ff_hot | missed on the schematic (stretch) | extracted follower, x_buffer, z_mirror; schematic rest |
-| Largest model error on DC load current over all 64 trim codes | at most 127 | 0.036679 | nA | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Quiescent power, bias input included, Y at VMID | at most 0.7 | 0.64952 | mW | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Output current noise at 10 kHz, estimated from .noise | at most 20 | 21.875 | pA/rtHz | ff_hot | missed on the schematic (stretch) | extracted follower, x_buffer, z_mirror; schematic rest |
+| Largest model error on DC load current over all 64 trim codes | at most 127 | 0.018136 | nA | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
 | Failed checks of the self-checking trim bench around the model | at most 0 | 0 |  | tt | met | configured |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | met | configured |
 | Router violations after the stock flow | at most 0 | 0 |  | tt | met | configured |
@@ -114,47 +114,63 @@ Figures from `signoff run in .ci/run on a clean clone of 232a492, with the locke
 | Hold slack at the slow corner, 5 percent derate | at least 0 | 0.974 | ns | tt | met | configured |
 | Setup slack at the fast corner, 5 percent derate | at least 0 | 58.877 | ns | tt | met | configured |
 | Hold slack at the fast corner, 5 percent derate | at least 0 | 0.2744 | ns | tt | met | configured |
-| Least DAC output resistance at X over codes 0, 32 and 63 and X = VMID +/- 0.4 V | at least 4 | 25.06 | MOhm | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| X loop unity-gain frequency at Y = VMID, 10 pF on X | at least 1 | 2.2369 | MHz | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Largest over smallest X loop unity-gain frequency over Y = VMID and VMID +/- 0.4 V | at most 1.5 | 1.242 |  | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| X loop gain magnitude at 50 kHz, Y = VMID, 10 pF on X | at least 40 | 43.64 |  | ss_cold | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Least DAC output resistance at X over codes 0, 32 and 63 and X = VMID +/- 0.4 V | at least 4 | 25.068 | MOhm | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| X loop unity-gain frequency at Y = VMID, 10 pF on X | at least 1 | 2.2035 | MHz | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Largest over smallest X loop unity-gain frequency over Y = VMID and VMID +/- 0.4 V | at most 1.5 | 1.2355 |  | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| X loop gain magnitude at 50 kHz, Y = VMID, 10 pF on X | at least 40 | 42.991 |  | ss_cold | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
 | Drift and returned-load runs whose DAC pins did not carry the code found at 27 C | at most 0 | 0 |  | tt temp=27 vdd=1.8 sample 1 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Untrimmed DC load current repeated after the drift runs, less the first reading | at most 1 | 0.075 | nA | ff_hot temp=27 vdd=1.8 sample 13 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Largest model error on the DC current of the ZN pin over all 64 Z- codes, load centre returned to VMID | at most 127 | 0.096683 | nA | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Untrimmed DC load current repeated after the drift runs, less the first reading | at most 1 | 0.076 | nA | ff_hot temp=27 vdd=1.8 sample 20 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Largest model error on the DC current of the ZN pin over all 64 Z- codes, load centre returned to VMID | at most 127 | 0.085512 | nA | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Supply current of the DUT's vdd pin 30 to 50 us after enable falls, Y at VMID, ibias source on, floating load | at most 1000 | 4.0789 | nA | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Supply current with enable low as in powerdown_supply, at ss_cold | at most 3.4 | 1.6859 | nA | ss_cold | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Supply current with enable low as in powerdown_supply, at ff_hot | at most 1240 | 465.27 | nA | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Largest DC current of ZP or ZN with enable low, each pin held at VMID - 0.2 V and VMID + 0.2 V | at most 50 | 39.034 | nA | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Resistance between ZP and ZN with enable low, a 0.4 V step on one held pin over the change of the other pin's current, the smaller of the two directions | at least 100 | 7935.3 | MOhm | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Time from enable rising to the last exit from the band \|V_X - V_Y\| < 5 mV, load current within 1 percent of final, load midpoint within 10 mV of VMID, floating 4 kOhm load, Y at VMID + 0.2 V | at most 50 | 2.6355 | us | ss_cold | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Largest charge into ZP or ZN over 100 us after either enable edge, Randles load a side with its body returned to VMID, Y at VMID, trimmed X code | at most 1000 | 39.165 | pC | ss_cold | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Trimmed DC load current after a power-down cycle less that before, floating load, Y at VMID, X code found in the bench and held on the pins | at most 10 | 0 | nA | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
 <!-- end of results of giant_balance -->
 
 The whole of `.ci/run` on that clone, with an empty HOME, all four
-configurations and the lock compared, took 14 min 48 s on 8 cores and
-71 min 13 s of user time (`time bash .ci/run`), and every configuration ended
-SIGNOFF PASS. For the two
-printed-only rows the sign-off table gives the first sample, so their range is
-given here: 6.5 to 2367 nA before trim, and 9.1 to 182 nA of drift.
+configurations and the lock compared, took 15 min 14 s on 8 cores and
+81 min 37 s of user time (`time bash .ci/run`), and every configuration ended
+SIGNOFF PASS, with all five planted faults caught. For the two printed-only
+rows the sign-off table gives the first sample, so their range is given here:
+28 to 1827 nA before trim, and 158 to 527 nA of drift. The drift was 9.1 to
+182 nA before the balance work, and the cascode-gate clamps of the X buffer
+account for most of the rise (design notes, drift and the cascode clamps).
+
+The balance over 100 mismatch samples a corner, with another seed, is in
+`doc/balance_yield.md` (`make balance-yield at 81d2a7b`). The aim of a mean
+plus three sigma of at most 0.85 percent is met at tt (0.659) and ff_hot
+(0.645) and missed at ss_cold (0.932), where 1 sample of 100 reads over 1
+percent.
 
 Each drawn cell has a configuration of its own, whose block bench runs on the
 extracted cell alone at the same three corners.
 
 <!-- results of follower: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of 232a492, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
+Figures from `signoff run in .ci/run on a clean clone of e16c193, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
-| Open-loop DC gain of the follower alone from Y to drive, Y at VMID, drive held at its X-loop level | at least 50 | 56.898 | dB | ff_hot | met | extracted |
+| Open-loop DC gain of the follower alone from Y to drive, Y at VMID, drive held at its X-loop level | at least 50 | 56.914 | dB | ff_hot | met | extracted |
 <!-- end of results of follower -->
 
 <!-- results of x_buffer: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of 232a492, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
+Figures from `signoff run in .ci/run on a clean clone of e16c193, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
-| I_ZP/I_X of the X buffer alone at 100 kHz, 100 uA peak at X, ZP returned to VMID through 2 kOhm | at least 0.97, at most 1.03 | 1.0043 |  | ss_cold | met | extracted |
+| I_ZP/I_X of the X buffer alone at 100 kHz, 100 uA peak at X, ZP returned to VMID through 2 kOhm | at least 0.97, at most 1.03 | 1.0068 |  | tt | met | extracted |
 <!-- end of results of x_buffer -->
 
 <!-- results of z_mirror: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of 232a492, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
+Figures from `signoff run in .ci/run on a clean clone of e16c193, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
-| \|I_ZN + I_F\| as a share of I_F at 100 kHz, 100 uA peak, where I_F is the net current of the two feed copies, ZN returned to VMID through 2 kOhm | at most 1 | 0.53142 | % | ss_cold | met | extracted |
+| \|I_ZN + I_F\| as a share of I_F at 100 kHz, 100 uA peak, where I_F is the net current of the two feed copies, ZN returned to VMID through 2 kOhm | at most 1 | 0.90194 | % | ff_hot | met | extracted |
 <!-- end of results of z_mirror -->
 
 Five faults are planted by the sign-off in a copy of the project, each a slip

@@ -240,34 +240,34 @@ nothing.
 ### Macro
 
 <!-- specification of giant_balance: written by doc/datasheet_results.py -->
-Figures from `.ci/run on a clean clone of 232a492, 2026-12-25`.
+Figures from `.ci/run on a clean clone of e16c193, with the locked limits compared, 2026-12-25`.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
-| Load current amplitude, 10 kHz, 0.4 V peak input, typical | at least 95, at most 105 | 98.789 | uA | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Load current amplitude, 10 kHz, 0.4 V peak input, band set by the spread of R_X over corners and crossings plus 5 percent | at least 80, at most 125 | 90.276 | uA | ss_cold | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.9924 |  | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.99717 |  | ss_cold | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID | at most 1 | 0.61525 | % | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.98946 |  | ff_hot sample 1 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.99069 |  | ss_cold sample 1 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID, 10 mismatch samples at each process corner | at most 1 | 0.99981 | % | ss_cold sample 9 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Load-current THD at 50 kHz, 100 uA peak | at most -46 | -52.289 | dB | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| \|DC load current\| after trim, Y at VMID | at most 500 | 124.01 | nA | ss_cold temp=27 vdd=1.8 sample 14 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| \|DC load current\| before trim, printed only | no limit | 6.5472 to 2366.7 | nA | range over every run | measured (stretch) | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Largest change of trimmed DC load current from -40 C to 85 C and 1.62 V to 1.98 V, printed only | no limit | 9.1006 to 182.49 | nA | range over every run | measured (stretch) | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| \|DC current of the ZP pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 127.01 | nA | ss_cold temp=27 vdd=1.8 sample 14 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| \|DC current of the ZN pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 130.65 | nA | ss_cold temp=27 vdd=1.8 sample 20 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| X loop phase margin, 4 kOhm load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 61.621 | deg | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Common-mode loop phase margin, floating 4 kOhm load, worst of 0 and 5 pF on each output | at least 50 | 61.49 | deg | ss_cold | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| X loop phase margin, Randles load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 61.634 | deg | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Common-mode loop phase margin, floating Randles load, worst of 0 and 5 pF on each output | at least 50 | 61.454 | deg | ss_cold | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| I_Z+/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0069 |  | ss_cold | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| -I_Z-/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0096 |  | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Load current amplitude, 10 kHz, 0.4 V peak input, typical | at least 95, at most 105 | 99.177 | uA | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Load current amplitude, 10 kHz, 0.4 V peak input, band set by the spread of R_X over corners and crossings plus 5 percent | at least 80, at most 125 | 90.334 | uA | ss_cold | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.99303 |  | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.99473 |  | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID | at most 1 | 0.21815 | % | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.99049 |  | ff_hot sample 4 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.99202 |  | ff_hot sample 2 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID, 10 mismatch samples at each process corner | at most 1 | 0.73378 | % | ss_cold sample 8 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Load-current THD at 50 kHz, 100 uA peak | at most -46 | -49.745 | dB | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| \|DC load current\| after trim, Y at VMID | at most 500 | 134.63 | nA | tt temp=27 vdd=1.8 sample 2 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| \|DC load current\| before trim, printed only | no limit | 28.284 to 1826.6 | nA | range over every run | measured (stretch) | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Largest change of trimmed DC load current from -40 C to 85 C and 1.62 V to 1.98 V, printed only | no limit | 157.83 to 527.43 | nA | range over every run | measured (stretch) | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| \|DC current of the ZP pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 135.4 | nA | tt temp=27 vdd=1.8 sample 2 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| \|DC current of the ZN pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 114.12 | nA | ss_cold temp=27 vdd=1.8 sample 14 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| X loop phase margin, 4 kOhm load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 62.885 | deg | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Common-mode loop phase margin, floating 4 kOhm load, worst of 0 and 5 pF on each output | at least 50 | 53.899 | deg | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| X loop phase margin, Randles load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 62.873 | deg | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Common-mode loop phase margin, floating Randles load, worst of 0 and 5 pF on each output | at least 50 | 54.358 | deg | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| I_Z+/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0072 |  | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| -I_Z-/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0072 |  | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
 | Settling after a supply ramp: \|V_X - V_Y\| below 5 mV and load midpoint within 10 mV of VMID | at most 50 | 10.066 | us | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Quiescent power, bias input included, Y at VMID | at most 0.7 | 0.65156 | mW | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Output current noise at 10 kHz, estimated from .noise | at most 20 | 20.766 | pA/rtHz | ff_hot | missed (stretch) | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Largest model error on DC load current over all 64 trim codes | at most 127 | 0.036679 | nA | tt | met | model against extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Quiescent power, bias input included, Y at VMID | at most 0.7 | 0.64952 | mW | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Output current noise at 10 kHz, estimated from .noise | at most 20 | 21.875 | pA/rtHz | ff_hot | missed (stretch) | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Largest model error on DC load current over all 64 trim codes | at most 127 | 0.018136 | nA | tt | met | model against extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
 | Failed checks of the self-checking trim bench around the model | at most 0 | 0 |  | tt | met | trim_sar RTL around the model |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | met | trim_sar RTL |
 | Router violations after the stock flow | at most 0 | 0 |  | tt | met | trim_sar routed by the stock flow |
@@ -275,19 +275,33 @@ Figures from `.ci/run on a clean clone of 232a492, 2026-12-25`.
 | Hold slack at the slow corner, 5 percent derate | at least 0 | 0.974 | ns | tt | met | trim_sar routed by the stock flow |
 | Setup slack at the fast corner, 5 percent derate | at least 0 | 58.877 | ns | tt | met | trim_sar routed by the stock flow |
 | Hold slack at the fast corner, 5 percent derate | at least 0 | 0.2744 | ns | tt | met | trim_sar routed by the stock flow |
-| Least DAC output resistance at X over codes 0, 32 and 63 and X = VMID +/- 0.4 V | at least 4 | 25.06 | MOhm | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| X loop unity-gain frequency at Y = VMID, 10 pF on X | at least 1 | 2.2369 | MHz | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Largest over smallest X loop unity-gain frequency over Y = VMID and VMID +/- 0.4 V | at most 1.5 | 1.242 |  | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| X loop gain magnitude at 50 kHz, Y = VMID, 10 pF on X | at least 40 | 43.64 |  | ss_cold | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Least DAC output resistance at X over codes 0, 32 and 63 and X = VMID +/- 0.4 V | at least 4 | 25.068 | MOhm | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| X loop unity-gain frequency at Y = VMID, 10 pF on X | at least 1 | 2.2035 | MHz | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Largest over smallest X loop unity-gain frequency over Y = VMID and VMID +/- 0.4 V | at most 1.5 | 1.2355 |  | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| X loop gain magnitude at 50 kHz, Y = VMID, 10 pF on X | at least 40 | 42.991 |  | ss_cold | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
 | Drift and returned-load runs whose DAC pins did not carry the code found at 27 C | at most 0 | 0 |  | tt temp=27 vdd=1.8 sample 1 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Untrimmed DC load current repeated after the drift runs, less the first reading | at most 1 | 0.075 | nA | ff_hot temp=27 vdd=1.8 sample 13 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Largest model error on the DC current of the ZN pin over all 64 Z- codes, load centre returned to VMID | at most 127 | 0.096683 | nA | tt | met | model against extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Untrimmed DC load current repeated after the drift runs, less the first reading | at most 1 | 0.076 | nA | ff_hot temp=27 vdd=1.8 sample 20 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Largest model error on the DC current of the ZN pin over all 64 Z- codes, load centre returned to VMID | at most 127 | 0.085512 | nA | tt | met | model against extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Supply current of the DUT's vdd pin 30 to 50 us after enable falls, Y at VMID, ibias source on, floating load | at most 1000 | 4.0789 | nA | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Supply current with enable low as in powerdown_supply, at ss_cold | at most 3.4 | 1.6859 | nA | ss_cold | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Supply current with enable low as in powerdown_supply, at ff_hot | at most 1240 | 465.27 | nA | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Largest DC current of ZP or ZN with enable low, each pin held at VMID - 0.2 V and VMID + 0.2 V | at most 50 | 39.034 | nA | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Resistance between ZP and ZN with enable low, a 0.4 V step on one held pin over the change of the other pin's current, the smaller of the two directions | at least 100 | 7935.3 | MOhm | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Time from enable rising to the last exit from the band \|V_X - V_Y\| < 5 mV, load current within 1 percent of final, load midpoint within 10 mV of VMID, floating 4 kOhm load, Y at VMID + 0.2 V | at most 50 | 2.6355 | us | ss_cold | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Largest charge into ZP or ZN over 100 us after either enable edge, Randles load a side with its body returned to VMID, Y at VMID, trimmed X code | at most 1000 | 39.165 | pC | ss_cold | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Trimmed DC load current after a power-down cycle less that before, floating load, Y at VMID, X code found in the bench and held on the pins | at most 10 | 0 | nA | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
 
 Parts of the specification still open:
 
 | Item | State |
 |---|---|
-| output_noise_stretch | missed stretch row after three recorded attempts, 20.8 pA/rtHz at ff_hot against 20, with 18.4 at tt and 17.8 at ss_cold (.ci/run at 731b7f7, b3973e5 and 1ccc153): the follower's nmos mirror was lengthened to l=6 (30.1 to about 18 at tt), and two shorter mirrors were tried (design notes, output noise) |
+| output_noise_stretch | missed stretch row after three recorded attempts, 21.9 pA/rtHz at ff_hot against 20, with 19.8 at tt and 19.1 at ss_cold (.ci/run at e16c193); it was 20.8 at ff_hot before the Z+ copy gate resistors of the balance work, which add about 0.7 to 1 pA/rtHz. Attempts: the follower's nmos mirror was lengthened to l=6 (30.1 to about 18 at tt), and two shorter mirrors were tried (design notes, output noise) |
+| bias_drawn | not built yet: bias is simulated as a schematic; its layout, its configuration and the locked row bias_outputs (signoff/bias.limits.toml) come with the step that draws it |
+| cm_loop_drawn | not built yet: cm_loop is simulated as a schematic; its layout, its configuration and the locked row cm_sense_resistance (signoff/cm_loop.limits.toml) come with the step that draws it |
+| trim_dac_drawn | not built yet: trim_dac is simulated as a schematic; its layout with equal units placed common-centroid by bit, its configuration and the locked row trim_dac_steps (signoff/trim_dac.limits.toml) come with the step that draws it |
+| macro_drawn | not built yet: the assembled macro with its LEF, its configuration and the locked row macro_balance (signoff/macro.limits.toml) |
+| balance_margin_aim | aim of the balance over 100 mismatch samples missed after recorded attempts (design notes, balance margin): mean + 3 sigma 0.932 percent at ss_cold against 0.85 (0.659 at tt, 0.645 at ff_hot), in-phase sigma 0.244 at tt and 0.352 at ss_cold against 0.2, 1 of 100 samples over the 1 percent limit at ss_cold (make balance-yield at 81d2a7b); the quadrature part (0.009 sigma) and the nominal (0.05 to 0.22 percent) meet it |
+| trim_drift_clamps | printed-only drift rose to 158 to 527 nA (.ci/run at e16c193) from 9.1 to 182 nA, because the X buffer's cascode-gate clamps conduct near standby and move the copies' V_DS with temperature (design notes, drift and the cascode clamps); a clamp that stays off at standby at every temperature is not built yet |
 <!-- end of specification of giant_balance -->
 
 The balance row under mismatch holds 10 samples a corner. Over 100 samples a
@@ -302,27 +316,27 @@ above the 1 percent limit at ss_cold. The spread is set by the in-phase part
 ### Drawn cells
 
 <!-- specification of follower: written by doc/datasheet_results.py -->
-Figures from `.ci/run on a clean clone of 232a492, 2026-12-25`.
+Figures from `.ci/run on a clean clone of e16c193, with the locked limits compared, 2026-12-25`.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
-| Open-loop DC gain of the follower alone from Y to drive, Y at VMID, drive held at its X-loop level | at least 50 | 56.898 | dB | ff_hot | met | extracted |
+| Open-loop DC gain of the follower alone from Y to drive, Y at VMID, drive held at its X-loop level | at least 50 | 56.914 | dB | ff_hot | met | extracted |
 <!-- end of specification of follower -->
 
 <!-- specification of x_buffer: written by doc/datasheet_results.py -->
-Figures from `.ci/run on a clean clone of 232a492, 2026-12-25`.
+Figures from `.ci/run on a clean clone of e16c193, with the locked limits compared, 2026-12-25`.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
-| I_ZP/I_X of the X buffer alone at 100 kHz, 100 uA peak at X, ZP returned to VMID through 2 kOhm | at least 0.97, at most 1.03 | 1.0043 |  | ss_cold | met | extracted |
+| I_ZP/I_X of the X buffer alone at 100 kHz, 100 uA peak at X, ZP returned to VMID through 2 kOhm | at least 0.97, at most 1.03 | 1.0068 |  | tt | met | extracted |
 <!-- end of specification of x_buffer -->
 
 <!-- specification of z_mirror: written by doc/datasheet_results.py -->
-Figures from `.ci/run on a clean clone of 232a492, 2026-12-25`.
+Figures from `.ci/run on a clean clone of e16c193, with the locked limits compared, 2026-12-25`.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
-| \|I_ZN + I_F\| as a share of I_F at 100 kHz, 100 uA peak, where I_F is the net current of the two feed copies, ZN returned to VMID through 2 kOhm | at most 1 | 0.53142 | % | ss_cold | met | extracted |
+| \|I_ZN + I_F\| as a share of I_F at 100 kHz, 100 uA peak, where I_F is the net current of the two feed copies, ZN returned to VMID through 2 kOhm | at most 1 | 0.90194 | % | ff_hot | met | extracted |
 <!-- end of specification of z_mirror -->
 
 ### Model records

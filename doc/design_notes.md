@@ -411,6 +411,31 @@ buffer's pmos copies now set. Those copies sit inside the X loop and have no
 headroom at ss_cold for a lower g_m/I or degeneration (attempts above), so the
 aim stays open in the pending list with these figures.
 
+#### Drift and the cascode clamps
+
+The whole run at e16c193 printed 158 to 527 nA of trimmed drift over -40 C to
+85 C and 1.62 V to 1.98 V, against 9.1 to 182 nA at 232a492. An operating-point
+study on the schematics at tt (quiescent deck, Y at VMID, floating load, no
+mismatch) traced it to the cascode-gate clamps xcl_p and xcl_n:
+
+| Circuit | 27 C | -40 C | 85 C | 1.62 V | 1.98 V |
+|---|---|---|---|---|---|
+| as built | 133 | -185 | 319 | 115 | 151 |
+| without the clamps | 30 | -7 | 57 | 17 | 47 |
+| clamps as regular-Vt w=4 l=0.5 | -17 | -166 | 45 | -36 | 5 |
+| clamps as regular-Vt w=1 l=0.5 | 12 | -93 | 54 | -4 | 32 |
+| clamps as regular-Vt w=1 l=2 | 16 | -73 | 54 | 0 | 35 |
+
+Figures are the DC load current in nA. Near standby the clamps already
+conduct, so the copies' cascode gates follow feed_p and feed_n and the copies'
+V_DS moves against that of the output devices with temperature. The 37.5 uA
+standby then turns a V_DS error of a few tens of millivolts into hundreds of
+nanoamperes. A regular-Vt clamp engages later but still conducts at -40 C,
+and the one at w=1 l=2 did not fit the drawn wiring (LVS found vdd shorted to
+zp). The clamps stay, because they carry the in-phase part of the nominal
+balance, and the drift is printed, not held. A clamp that stays off at
+standby at every temperature is left open in the pending list.
+
 ### Trim settling and the search clock
 
 A 16 LSB step of the X code (32 to 48, the largest step of a search) on the
@@ -726,6 +751,22 @@ powerdown --corner CORNER --schematic` at 6c9e29e. Each corner takes about
 
 Every row is met. The pin current at ff_hot (ZN held at VMID - 0.2 V) uses
 two thirds of its limit, and is the row to watch when the cells are redrawn.
+
+On the drawn cells, in the whole run at e16c193, the figures are:
+
+| Row | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| powerdown_supply (nA), one row a corner | 4.08 | 1.69 | 465 | 1000, 3.4, 1240 |
+| powerdown_pin_current (nA) | 0.29 | 0.15 | 39.0 | at most 50 |
+| powerdown_zp_zn_resistance (MOhm) | 7.9e3 | 2.7e6 | 1.7e4 | at least 100 |
+| wake_up (us) | 2.45 | 2.64 | 2.31 | at most 50 |
+| powerdown_edge_charge (pC) | 14.8 | 39.2 | 4.8 | at most 1000 |
+| powerdown_trim_kept (nA) | 0 | 0 | 0 | at most 10 |
+
+The pin current at ff_hot comes from ZN. On the schematics the pmos mirror
+copy's cascode (xp8) carries about 20 nA of it and the steering source's
+cascode (xpstc) about 8 nA (operating point with enable low, one device's
+drain lifted off ZN at a time).
 At tt, drive reaches vdd and gate_n reaches vss within 0.5 us of the falling
 edge.
 
