@@ -134,7 +134,10 @@ Figures from `signoff run in .ci/run on a clean clone of e16c193, with the locke
 The whole of `.ci/run` on that clone, with an empty HOME, all four
 configurations and the lock compared, took 15 min 14 s on 8 cores and
 81 min 37 s of user time (`time bash .ci/run`), and every configuration ended
-SIGNOFF PASS, with all five planted faults caught. For the two printed-only
+SIGNOFF PASS, with all five planted faults caught. A second whole run on a
+clean clone of 13772a3, which differs from e16c193 in documents and the
+pending list only, gave the same figures in 14 min 9 s and 71 min 36 s of user
+time. For the two printed-only
 rows the sign-off table gives the first sample, so their range is given here:
 28 to 1827 nA before trim, and 158 to 527 nA of drift. The drift was 9.1 to
 182 nA before the balance work, and the cascode-gate clamps of the X buffer
