@@ -49,7 +49,9 @@ xrc_p cascode_p cascode_p replica_p vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad
 xkc_p cascode_p sink_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * Hold the gate up near feed_p less one nmos drop. Where the gate ran into vss, the Z+
 * copies' drains followed zp while the feed copies' sat at feed_p, and their class-AB
-* current differed by up to 0.4 uA in phase with the signal (ff_hot).
+* current differed by up to 0.4 uA in phase with the signal (ff_hot). Both clamps already
+* conduct near standby, so they move the copies' V_DS with temperature and raise the
+* trimmed drift to about 0.5 uA worst.
 xcl_p vdd feed_p cascode_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * nmos cascode gate, x plus one cascode drop, 2.5 uA a branch
