@@ -75,8 +75,4 @@ xzdac_source_u0 zdac_tail_u0 gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.3
 xzdac_cascode_u1 ib_zdac reference zdac_tail_u1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xzdac_source_u1 zdac_tail_u1 gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* estimated wire loads, dropped when drawn
-cwire_gate gate vss 30f
-cwire_ibias ibias vss 30f
-cwire_reference reference vss 30f
 .ends bias
