@@ -1,20 +1,20 @@
 #!/usr/bin/env python3
-"""Type out cells/trim_dac.spice, one line for each group of equal unit cells."""
+"""Type out cells/trim_dac.spice from the unit sizes below."""
 import sys
 
-P_SOURCE = (2.0, 8.0)
-P_FRACTION = (0.84, 9.0)
-P_CASCODE = (0.5, 2.0)
-P_SWITCH = (1.0, 0.35)
-N_SOURCE = (1.0, 8.0)
-N_CASCODE = (1.0, 1.0)
+UNIT = (2.0, 8.0)
+REFERENCE = (23.0, 8.0)
+REFERENCE_FINGERS = 4
+P_CASCODE = (2.0, 8.0)
+SWITCH_L = 0.35
+SWITCH_W = (1.0, 1.0, 1.0, 2.0, 4.0, 8.0)
+N_SOURCE = (15.75, 8.0)
+N_CASCODE = (15.75, 1.0)
+SINK_FINGERS = 4
 INVERTER_N = (0.42, 0.25)
 INVERTER_P = (0.84, 0.25)
 OFF_SWITCH = (1.0, 0.15)
-REFERENCE_UNITS = 39
 COPY_UNITS = 8
-SINK_REFERENCE_HALVES = 16
-SINK_HALVES = 63
 RESISTOR_P = (0.35, 40.0)
 RESISTOR_N = (0.35, 170.0)
 
@@ -43,23 +43,21 @@ def build():
     lines.append("")
 
     lines.append("* pmos reference, 5 uA from ib")
-    lines.append("* Units are 127 nA (w=2 l=8 lvt, 2 percent sigma). The resistor holds the cascode gate")
-    lines.append("* 0.2 V below the mirror gate, so each unit keeps 0.2 V of V_SD and its cascode keeps")
-    lines.append("* 0.2 V at x = 1.21 V and 1.62 V. Cascodes are w=0.5 l=2 lvt in weak inversion.")
+    lines.append("* Units are 127 nA (w=2 l=8 lvt, 2 percent sigma). The reference is four wide fingers")
+    lines.append("* at the units' current density, sized for a 127 nA step at tt, because it sets only the")
+    lines.append("* step's scale. The resistor holds the cascode gate 0.2 V below the mirror gate.")
     resistor("res_pcas", "pgate", "ib", RESISTOR_P)
-    mos("ref_source", "ref_tail", "pgate", "vdd", "vdd", "pfet_01v8_lvt", P_SOURCE, REFERENCE_UNITS)
-    lines.append("* long device supplies the last 0.37 unit of 5 uA / 127 nA")
-    mos("ref_source_fraction", "ref_tail", "pgate", "vdd", "vdd", "pfet_01v8_lvt", P_FRACTION)
-    mos("ref_cascode", "pgate", "ib", "ref_tail", "vdd", "pfet_01v8_lvt", P_CASCODE, REFERENCE_UNITS)
+    mos("ref_source", "ref_tail", "pgate", "vdd", "vdd", "pfet_01v8_lvt", REFERENCE, REFERENCE_FINGERS)
+    mos("ref_cascode", "pgate", "ib", "ref_tail", "vdd", "pfet_01v8_lvt", (39 * P_CASCODE[0], P_CASCODE[1]))
     lines.append("")
 
-    lines.append("* sink reference, 8 units into 16 half units")
-    lines.append("* Half units are 63.5 nA (nfet w=1 l=8, 2 percent sigma), cascodes w=1 l=1.")
-    mos("copy_source", "copy_tail", "pgate", "vdd", "vdd", "pfet_01v8_lvt", P_SOURCE, COPY_UNITS)
-    mos("copy_cascode", "ncas", "ib", "copy_tail", "vdd", "pfet_01v8_lvt", P_CASCODE, COPY_UNITS)
+    lines.append("* sink reference, 8 units into a quarter of the sink")
+    mos("copy_source", "copy_tail", "pgate", "vdd", "vdd", "pfet_01v8_lvt", UNIT, COPY_UNITS)
+    mos("copy_cascode", "ncas", "ib", "copy_tail", "vdd", "pfet_01v8_lvt", (COPY_UNITS * P_CASCODE[0], P_CASCODE[1]))
     resistor("res_ncas", "ncas", "ngate", RESISTOR_N)
-    mos("sref_cascode", "ngate", "ncas", "sref_tail", "vss", "nfet_01v8", N_CASCODE, SINK_REFERENCE_HALVES)
-    mos("sref_source", "sref_tail", "ngate", "vss", "vss", "nfet_01v8", N_SOURCE, SINK_REFERENCE_HALVES)
+    sref = (N_SOURCE[0] * 16 / 15.75, N_SOURCE[1])
+    mos("sref_cascode", "ngate", "ncas", "sref_tail", "vss", "nfet_01v8", (sref[0], N_CASCODE[1]))
+    mos("sref_source", "sref_tail", "ngate", "vss", "vss", "nfet_01v8", sref)
     lines.append("")
 
     lines.append("* power-down, source gates and cascode gate to vdd, sink gate to vss")
@@ -69,34 +67,29 @@ def build():
     lines.append("")
 
     lines.append("* switch drivers")
+    lines.append("* The dump switch takes its bit straight from the pin, and the x switch its complement.")
     for k in range(6):
-        mos(f"driver_on_n_b{k}", f"on_b{k}", f"trim{k}", "vss", "vss", "nfet_01v8", INVERTER_N)
-        mos(f"driver_on_p_b{k}", f"on_b{k}", f"trim{k}", "vdd", "vdd", "pfet_01v8", INVERTER_P)
-        mos(f"driver_off_n_b{k}", f"off_b{k}", f"on_b{k}", "vss", "vss", "nfet_01v8", INVERTER_N)
-        mos(f"driver_off_p_b{k}", f"off_b{k}", f"on_b{k}", "vdd", "vdd", "pfet_01v8", INVERTER_P)
+        mos(f"driver_n_b{k}", f"on_b{k}", f"trim{k}", "vss", "vss", "nfet_01v8", INVERTER_N)
+        mos(f"driver_p_b{k}", f"on_b{k}", f"trim{k}", "vdd", "vdd", "pfet_01v8", INVERTER_P)
     lines.append("")
 
     lines.append("* steered units")
-    lines.append("* Each unit is steered to x or dumped to vss, never turned off, so its cascode stays")
-    lines.append("* biased. Switches are lvt (w=1 l=0.35) because at x = 0.41 V a gate at 0 V leaves")
-    lines.append("* them only 0.4 V to 0.6 V of V_SG.")
+    lines.append("* A bit's units share one cascode and one switch pair. Each bit is steered to x or")
+    lines.append("* dumped to vss, never turned off, so its cascode stays biased.")
     for k in range(6):
         lines.append(f"* bit {k}")
         units = 2 ** k
-        mos(f"source_b{k}", f"tail_b{k}", "pgate", "vdd", "vdd", "pfet_01v8_lvt", P_SOURCE, units)
-        mos(f"cascode_b{k}", f"steer_b{k}", "ib", f"tail_b{k}", "vdd", "pfet_01v8_lvt", P_CASCODE, units)
-        mos(f"switch_x_b{k}", "x", f"on_b{k}", f"steer_b{k}", "vdd", "pfet_01v8_lvt", P_SWITCH, units)
-        mos(f"switch_dump_b{k}", "vss", f"off_b{k}", f"steer_b{k}", "vdd", "pfet_01v8_lvt", P_SWITCH, units)
+        switch = (SWITCH_W[k], SWITCH_L)
+        mos(f"source_b{k}", f"tail_b{k}", "pgate", "vdd", "vdd", "pfet_01v8_lvt", UNIT, units)
+        cascode = (2 * P_CASCODE[0], 2 * P_CASCODE[1]) if k == 0 else (units * P_CASCODE[0], P_CASCODE[1])
+        mos(f"cascode_b{k}", f"steer_b{k}", "ib", f"tail_b{k}", "vdd", "pfet_01v8_lvt", cascode)
+        mos(f"switch_x_b{k}", "x", f"on_b{k}", f"steer_b{k}", "vdd", "pfet_01v8_lvt", switch)
+        mos(f"switch_dump_b{k}", "vss", f"trim{k}", f"steer_b{k}", "vdd", "pfet_01v8_lvt", switch)
         lines.append("")
 
-    lines.append("* fixed sink, 63 half units")
-    mos("sink_cascode", "x", "ncas", "sink_tail", "vss", "nfet_01v8", N_CASCODE, SINK_HALVES)
-    mos("sink_source", "sink_tail", "ngate", "vss", "vss", "nfet_01v8", N_SOURCE, SINK_HALVES)
-    lines.append("")
-
-    lines.append("* estimated wire loads, dropped when drawn")
-    for net, cap in (("pgate", "40f"), ("ib", "40f"), ("ngate", "20f"), ("ncas", "20f"), ("x", "30f")):
-        lines.append(f"cwire_{net} {net} vss {cap}")
+    lines.append("* fixed sink, 31.5 units")
+    mos("sink_cascode", "x", "ncas", "sink_tail", "vss", "nfet_01v8", N_CASCODE, SINK_FINGERS)
+    mos("sink_source", "sink_tail", "ngate", "vss", "vss", "nfet_01v8", N_SOURCE, SINK_FINGERS)
     lines.append(".ends trim_dac")
 
 

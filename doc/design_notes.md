@@ -71,6 +71,42 @@ block benches with ideal neighbours unless a bench of the project is named.
   of m units summed), 59 lines a DAC. The nominal trim run gives the same
   figures (61.859 nA untrimmed at tt) in 43 s.
 
+### Fewer devices for the drawn DAC
+
+A drawn DAC is extracted flat, one transistor a finger, so the m= lines above
+no longer help. Every 1.8 V device of the kit is a subcircuit with 4200 to
+5400 lines of model bins, so a deck's reading time follows its transistor
+count, while resistors and MIM capacitors cost little. Measured with own
+operating-point decks of the whole macro at tt, flattened by hand:
+
+| DAC netlist | Devices a DAC | Deck read and op |
+|---|---|---|
+| m= lines (as simulated until now) | 59 lines | 9.2 s |
+| old DAC flattened, unit by unit | 531 | 55.1 s |
+| new DAC flattened as drawn, dummies included | 168 | 12.3 s (10.6 s without DACs) |
+
+At about 125 whole-macro decks a CI run, the old DAC drawn would have added
+about 95 core-minutes, so it was redesigned before drawing:
+
+- Every bit keeps its equal w=2 l=8 lvt units (63 a DAC, 127 nA each, and 8
+  more for the sink reference), but the units of a bit share one cascode of
+  the bit's total width at l=8, and one switch pair. The per-unit cascodes of
+  w=0.5 l=2 were narrow enough to shift each unit's current by its own
+  narrow-width effect, which gave steps of 98 to 152 nA. Cascodes at l=8 keep
+  every unit within about 1 percent of 127 nA (own step decks of the DAC alone).
+- The dump switch is driven by its trim pin directly, and only the x switch
+  has an inverter, 12 driver devices a DAC in place of 24.
+- The reference is four wide fingers (w=23 l=8) with one w=78 l=8 cascode in
+  place of 39 units and a trimming device, because it sets only the step's
+  scale. The sink is four fingers of w=15.75 l=8 (31.5 units) with four l=1
+  cascodes.
+- With the schematic DACs, dac_rout gives at least 32.0 MOhm (ff_hot) against
+  about 25 before, and the LSB is 128.0, 124.2 and 129.9 nA at tt, ss_cold
+  and ff_hot, with i_zero 64 nA (the dac_rout bench on the schematic DAC).
+  `signoff sim` of the trim and model benches at tt met every row, with a
+  trimmed DC of at most 127.4 nA over 20 samples, an X LSB of 125.5 nA and a
+  model agreement of 0.03 nA; the printed trimmed drift was 249 to 428 nA.
+
 ## Benches
 
 - ngspice keeps each meas in the plot of its own analysis, so figures taken
