@@ -39,18 +39,27 @@ vmeter_cmloop cmloop ib_cmloop 0
 xcmloop_1 cmloop cmloop vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcmloop_2 cmloop cmloop vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* trim DAC references, ib at the cascode-gate end of the resistor
+* trim DAC reference inputs, as in cells/trim_dac.spice
+* The copy branch's cascode gate sits on ib, so it stays with its sink reference.
 vmeter_dac dac ib_dac 0
-xdac_resistor dac_gate dac vss sky130_fd_pr__res_high_po w=0.35 l=40
-xdac_source dac_tail dac_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=39 mult=39
-xdac_fraction dac_tail dac_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=9 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdac_cascode dac_gate dac dac_tail vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=39 mult=39
+xdac_res_pcas dac_pgate dac vss sky130_fd_pr__res_high_po w=0.35 l=40
+xdac_ref_source dac_ref_tail dac_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=8 ad=6.67 as=6.67 pd=46.58 ps=46.58 m=4 mult=4
+xdac_ref_cascode dac_pgate dac dac_ref_tail vdd sky130_fd_pr__pfet_01v8_lvt w=78 l=8 ad=22.62 as=22.62 pd=156.6 ps=156.6
+xdac_copy_source dac_copy_tail dac_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8
+xdac_copy_cascode dac_ncas dac dac_copy_tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdac_res_ncas dac_ncas dac_ngate vss sky130_fd_pr__res_high_po w=0.35 l=170
+xdac_sref_cascode dac_ngate dac_ncas dac_sref_tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdac_sref_source dac_sref_tail dac_ngate vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 vmeter_zdac zdac ib_zdac 0
-xzdac_resistor zdac_gate zdac vss sky130_fd_pr__res_high_po w=0.35 l=40
-xzdac_source zdac_tail zdac_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=39 mult=39
-xzdac_fraction zdac_tail zdac_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=9 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xzdac_cascode zdac_gate zdac zdac_tail vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=39 mult=39
+xzdac_res_pcas zdac_pgate zdac vss sky130_fd_pr__res_high_po w=0.35 l=40
+xzdac_ref_source zdac_ref_tail zdac_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=23 l=8 ad=6.67 as=6.67 pd=46.58 ps=46.58 m=4 mult=4
+xzdac_ref_cascode zdac_pgate zdac zdac_ref_tail vdd sky130_fd_pr__pfet_01v8_lvt w=78 l=8 ad=22.62 as=22.62 pd=156.6 ps=156.6
+xzdac_copy_source zdac_copy_tail zdac_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8
+xzdac_copy_cascode zdac_ncas zdac zdac_copy_tail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xzdac_res_ncas zdac_ncas zdac_ngate vss sky130_fd_pr__res_high_po w=0.35 l=170
+xzdac_sref_cascode zdac_ngate zdac_ncas zdac_sref_tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xzdac_sref_source zdac_sref_tail zdac_ngate vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 .control
 op
