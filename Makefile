@@ -1,10 +1,11 @@
 # giant_balance build and checks
 
 CONFIG := signoff/giant_balance.toml
-CONFIGS := signoff/follower.toml signoff/x_buffer.toml signoff/z_mirror.toml signoff/bias.toml $(CONFIG)
+CONFIGS := signoff/follower.toml signoff/x_buffer.toml signoff/z_mirror.toml signoff/bias.toml signoff/macro.toml $(CONFIG)
 COSIM := build/cosim/trim_sar_cosim.so
 DRAWN := follower x_buffer z_mirror bias
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MACRO := build/layout/giant_balance.gds
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all cosim layout plots signoff test crossings trim-yield balance-yield clean
@@ -21,7 +22,22 @@ $(COSIM): rtl/trim_sar_cosim.sv rtl/trim_sar.sv
 	cd build/cosim && ngspice vlnggen -- --top-module trim_sar_cosim trim_sar_cosim.v
 	test -f $@
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(MACRO)
+
+# The macro reads its leaves' GDS, so it follows every leaf.
+$(MACRO): layout/giant_balance.tcl layout/shapes.tcl $(LAYOUTS) build/macro/giant_balance.spice
+	mkdir -p build/layout
+	$(MAGIC) $< < /dev/null
+	test -f $@ && test -f build/layout/giant_balance.lef
+
+# The macro's schematic drops the core's estimated wire loads, which its drawn wiring replaces.
+LEAVES := bias follower x_buffer z_mirror cm_loop trim_dac
+build/macro/giant_balance.spice: $(LEAVES:%=cells/%.spice) cells/giant_balance_core.spice cells/giant_balance.spice
+	mkdir -p build/macro
+	{ echo "* giant_balance macro netlist, made by make from cells/"; \
+	  cat $(LEAVES:%=cells/%.spice); \
+	  grep -v '^cwire_' cells/giant_balance_core.spice; \
+	  cat cells/giant_balance.spice; } > $@
 
 build/layout/%.gds: layout/%.tcl layout/shapes.tcl
 	mkdir -p build/layout
