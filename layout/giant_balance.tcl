@@ -163,6 +163,13 @@ proc reach {name port {x ""}} {
     return [list $px $py]
 }
 
+# Join two ports, straight along a spine track or through a channel track at y
+proc link {from to {y ""}} {
+    lassign [reach {*}$from] x1 y1
+    lassign [reach {*}$to] x2 y2
+    if {$y eq ""} { path [list $x1 $y1 $x2 $y2] } else { path [list $x1 $y1 $x1 $y $x2 $y $x2 $y2] }
+}
+
 # Lift a leaf's rail to metal5 at its clear point nearest the ring side at x,
 # and strap it to the ring. The leaf's own vias must not lie under the stack,
 # because a via that partly overlaps another cell's is an error.
@@ -306,9 +313,7 @@ set rx_top [expr {$rxy + $ry2 - 0.5}]
 set rx_bottom [expr {$rxy + $ry1 + 0.5}]
 
 # drive, follower to X buffer
-lassign [reach fo drive] x1 y1
-lassign [reach xb drive] x2 y2
-path [list $x1 $y1 $x1 [over xb 0] $x2 [over xb 0] $x2 $y2]
+link {fo drive} {xb drive} [over xb 0]
 
 # X, from the output pair down to R_X and out to its pin, wide for I_X
 set wide 0.5
@@ -336,13 +341,8 @@ path [list $x1 $y1 $x1 $tvm $rx $tvm]
 puts "giant_balance: outputs"
 
 # feed_p and feed_n, X buffer to Z- mirror along the spine
-lassign [reach xb feed_p] x1 y1
-lassign [reach zm feed_p [spine 5]] x2 y2
-path [list $x1 $y1 $x1 [over xb 1] $x2 [over xb 1] $x2 $y2]
-set tfn [expr {[top zm] + 6.0}]
-lassign [reach xb feed_n] x1 y1
-lassign [reach zm feed_n [spine 6]] x2 y2
-path [list $x1 $y1 $x1 $tfn $x2 $tfn $x2 $y2]
+link {xb feed_p} [list zm feed_p [spine 5]] [over xb 1]
+link {xb feed_n} [list zm feed_n [spine 6]] [expr {[top zm] + 6.0}]
 
 # zp, X buffer to its pin and to the loop's sense
 set tzp [over xb 2]
@@ -361,9 +361,7 @@ lift $x1 $tzn metal3 metal4
 edge zn $x1 $tzn $wide
 
 # cm_drive, loop to the Z- mirror's cascode gate
-lassign [reach cm cm_drive [spine 10]] x1 y1
-lassign [reach zm cm_gate] x2 y2
-path [list $x1 $y1 $x1 [under 2] $x2 [under 2] $x2 $y2]
+link [list cm cm_drive [spine 10]] {zm cm_gate} [under 2]
 
 # y, from the follower to its pin
 lassign [reach fo y [expr {[right fo] + 3.0}]] x1 y1
@@ -397,29 +395,12 @@ lift [spine 9] [under 3] metal3 metal4
 
 puts "giant_balance: bias currents"
 
-lassign [reach bi ib_follower [spine 2]] x1 y1
-lassign [reach fo ib [spine 2]] x2 y2
-path [list $x1 $y1 $x2 $y2]
-
-lassign [reach bi ib_xbuffer [spine 3]] x1 y1
-lassign [reach xb ib] x2 y2
-path [list $x1 $y1 $x1 [over xb 3] $x2 [over xb 3] $x2 $y2]
-
-lassign [reach bi ib_zmirror [spine 7]] x1 y1
-lassign [reach zm ib [spine 7]] x2 y2
-path [list $x1 $y1 $x2 $y2]
-
-lassign [reach bi ib_cmloop [lane 0]] x1 y1
-lassign [reach cm ib] x2 y2
-path [list $x1 $y1 $x1 [over cm 2] $x2 [over cm 2] $x2 $y2]
-
-lassign [reach bi ib_dac [lane 1]] x1 y1
-lassign [reach xdac ib [lane 1]] x2 y2
-path [list $x1 $y1 $x2 $y2]
-
-lassign [reach bi ib_zdac [lane 2]] x1 y1
-lassign [reach zdac ib [middle 0]] x2 y2
-path [list $x1 $y1 $x1 [under 6] $x2 [under 6] $x2 $y2]
+link [list bi ib_follower [spine 2]] [list fo ib [spine 2]]
+link [list bi ib_xbuffer [spine 3]] {xb ib} [over xb 3]
+link [list bi ib_zmirror [spine 7]] [list zm ib [spine 7]]
+link [list bi ib_cmloop [lane 0]] {cm ib} [over cm 2]
+link [list bi ib_dac [lane 1]] [list xdac ib [lane 1]]
+link [list bi ib_zdac [lane 2]] [list zdac ib [middle 0]] [under 6]
 
 # ibias, from its pin to the bias
 lassign [reach bi ibias] x1 y1
