@@ -105,8 +105,10 @@ proc land {x y} {
     via2 $x $y
 }
 
-proc hline {y x1 x2 {half 0.15}} { rect metal2 [expr {min($x1, $x2) - 0.2}] [expr {$y - $half}] [expr {max($x1, $x2) + 0.2}] [expr {$y + $half}] }
+# Metal2 lines across and along, metal3 columns
+proc hline {y x1 x2} { rect metal2 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.15}] }
 proc vline {x y1 y2} { rect metal2 [expr {$x - 0.15}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.15}] [expr {max($y1, $y2) + 0.2}] }
+proc edgeline {y x} { rect metal2 0 [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}] }
 proc column {x y1 y2} { rect metal3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}] }
 
 # Drop a via stack onto a column at each y, and draw the column through them
@@ -169,8 +171,8 @@ set height [expr {$yrail + 1.0}]
 puts "trim_dac: placing the cascodes"
 
 # Cascodes hang from one gate bar under the array
-set ycas [expr {$ya - 1.7}]
 # Well taps stand between the tall ones, which reach more than 15 um from the rows of taps.
+set ycas [expr {$ya - 1.7}]
 set x $xa
 set xwelltaps {}
 foreach {name key nets gap} {
@@ -256,7 +258,9 @@ for {set j 0} {$j <= $rows + 1} {incr j} {
 puts "trim_dac: $live units, $dummies dummies"
 
 # Drains of a row on metal2 tracks over the diffusion, out to their columns
+# A fifth track would land on the gate track.
 for {set j 1} {$j <= $rows} {incr j} {
+    if {[llength $rownets($j)] > 4} { error "trim_dac: row $j holds more than four nets" }
     set t 0
     foreach net [lsort $rownets($j)] {
         set y [expr {[slot_y $j] + 0.2 + 0.5 * $t}]
@@ -317,7 +321,7 @@ foreach k {4 3 5 2 1 0} {
     set xon [finger SWX$k 0]
     set xtrim [finger SWD$k 0]
     put DP$k drvp [expr {$xtrim - [width drvp] / 2.0}] $ydp [list on_b$k vdd]
-    put DN$k drvn [expr {$xtrim - [width drvp] / 2.0 + ([width drvp] - [width drvn]) / 2.0}] $ydn [list on_b$k vss]
+    put DN$k drvn [expr {$xtrim - [width drvn] / 2.0}] $ydn [list on_b$k vss]
     extend DP$k 1 19.7
     extend DN$k 1 0.5
     foreach d [list DP$k DN$k] {
@@ -467,7 +471,7 @@ foreach name {OFFIB OFFPG} {
     rect metal1 0.3 [expr {[get $name db] + 0.2}] [expr {[strip $name 0] + 0.115}] [expr {[get $name db] + 0.5}]
 }
 drop [finger OFFIB 0] [list [get OFFIB pady] [get OFFPG pady]] h
-hline [get OFFPG pady] 0 [finger OFFPG 0]
+edgeline [get OFFPG pady] [finger OFFPG 0]
 set ypgoff [expr {[get OFFPG db] + 0.5}]
 via1 [strip OFFPG 1] $ypgoff
 via1 [strip REFC 1] $ypgoff
@@ -476,7 +480,7 @@ hline $ypgoff [strip OFFPG 1] [strip REFC 1]
 # ib from the pin along the reference cascode's gate bar, the switch above it
 via1 [strip OFFIB 1] [expr {[get OFFIB db] + 0.3}]
 vline [strip OFFIB 1] $yib [expr {[get OFFIB db] + 0.3}]
-hline $yib 0 $xib
+edgeline $yib $xib
 
 # Resistors under the reference, both ends of each at the top
 set yres_top 46.5
@@ -530,7 +534,7 @@ rect metal2 3.05 [expr {$yngate - 0.15}] $xng [expr {$yngate + 0.15}]
 set yenable_n [expr {[get OFFNG pady] + 1.2}]
 via1 [finger OFFNG 0] [get OFFNG pady] h
 vline [finger OFFNG 0] [get OFFNG pady] $yenable_n
-hline $yenable_n 0 [finger OFFNG 0]
+edgeline $yenable_n [finger OFFNG 0]
 
 puts "trim_dac: taps and wells"
 
@@ -557,7 +561,7 @@ rect nwell 0.1 [expr {[get REFC db] - 1.4}] [expr {$xtap_right + 0.8}] $height
 rect nwell [expr {$xtap_left - 0.2}] 19.2 [expr {$xtap_low + 0.8}] $height
 
 # Substrate taps along the bottom and over the drivers
-tap p 0 0 $cellwidth 1.0
+tap p 0.3 0.2 [expr {$cellwidth - 0.3}] 0.8
 tap p 63.0 16.3 [expr {$xtap_low + 0.6}] 16.9
 tap p 0.5 18.5 [expr {$xtap_left - 0.8}] 19.1
 
