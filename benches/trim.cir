@@ -118,9 +118,9 @@ save i(vload) i(vload_n) v(code) v(zcode) v(done) v(at_limit)
 
 * search X on the floating load, then Z- on the returned load (tran1)
 tran 10n @SEARCH_STOP@ 0 @MAX_STEP@
-meas tran untrimmed avg i(vload) from=@SETTLED@ to=@PHASE@
-meas tran untrimmed_x find v(code) at=@PHASE@
-meas tran untrimmed_z find v(zcode) at=@PHASE@
+meas tran untrimmed avg i(vload) from=@UNTRIMMED_SETTLED@ to=@UNTRIMMED_END@
+meas tran untrimmed_x find v(code) at=@UNTRIMMED_END@
+meas tran untrimmed_z find v(zcode) at=@UNTRIMMED_END@
 meas tran x_found find v(code) at=@X_READ@
 meas tran x_done find v(done) at=@X_READ@
 meas tran x_limit find v(at_limit) at=@X_READ@

@@ -12,6 +12,9 @@ max_step=100n
 
 # Place the events in microseconds. A window for a DC reading closes each
 # phase and opens 0.8 us after its code step, 1.8 us after a supply step.
+# The two untrimmed readings follow a step of both codes to 32, which kicks
+# the DACs' slow cascode-gate node through the drawn drain-to-gate coupling,
+# so they too wait 1.8 us.
 timeline=$(awk -v period="$period" 'BEGIN {
   settle = 0.8; phase = 1.0; supply_settle = 1.8; supply_phase = 2.0
   at["PERIOD"] = period; at["HALF_PERIOD"] = period / 2
@@ -19,7 +22,8 @@ timeline=$(awk -v period="$period" 'BEGIN {
   # tran1: reset, untrimmed, X search, return, Z- search
   at["RESET_END"] = settle / 2; at["RESET_RISE"] = settle / 2 + 0.001
   at["SETTLED"] = settle; at["PHASE"] = phase
-  x_edge = phase; z_edge = x_edge + 7 * period
+  at["UNTRIMMED_SETTLED"] = supply_settle; at["UNTRIMMED_END"] = supply_phase
+  x_edge = supply_phase; z_edge = x_edge + 7 * period
   at["X_EDGE"] = x_edge
   at["X_START"] = x_edge - 0.1; at["X_START_RISE"] = x_edge - 0.099
   at["X_START_END"] = x_edge + 0.2; at["X_START_FALL"] = x_edge + 0.201
@@ -30,15 +34,15 @@ timeline=$(awk -v period="$period" 'BEGIN {
   at["Z_READ"] = z_edge + 6 * period + 0.15; at["SEARCH_STOP"] = at["Z_READ"] + 0.05
 
   # tran4: floating, returned, untrimmed repeat, 1.62 V, 1.98 V
-  for (k = 1; k <= 3; k++) {
-    at["PHASE" k] = k * phase; at["PHASE" k "_STEP"] = k * phase + 0.001
-    at["SETTLED" k + 1] = k * phase + settle
-  }
+  at["PHASE1"] = phase; at["SETTLED2"] = phase + settle
+  at["PHASE2"] = 2 * phase; at["SETTLED3"] = 2 * phase + supply_settle
+  at["PHASE3"] = 2 * phase + supply_phase
+  for (k = 1; k <= 3; k++) at["PHASE" k "_STEP"] = at["PHASE" k] + 0.001
   at["LOAD3_END"] = 2 * phase + 0.01; at["LOAD3_FALL"] = 2 * phase + 0.011
   at["RESET3_END"] = 2 * phase + 0.2; at["RESET3_RISE"] = 2 * phase + 0.201
-  at["LOW_RAMP"] = 3 * phase + 0.05
-  at["HIGH_AT"] = 3 * phase + supply_phase; at["HIGH_RAMP"] = at["HIGH_AT"] + 0.05
-  at["LOW_SETTLED"] = 3 * phase + supply_settle
+  at["LOW_RAMP"] = at["PHASE3"] + 0.05
+  at["HIGH_AT"] = at["PHASE3"] + supply_phase; at["HIGH_RAMP"] = at["HIGH_AT"] + 0.05
+  at["LOW_SETTLED"] = at["PHASE3"] + supply_settle
   at["HIGH_SETTLED"] = at["HIGH_AT"] + supply_settle; at["HIGH_END"] = at["HIGH_AT"] + supply_phase
 
   for (name in at) printf "s#@%s@#%gu#g;", name, at[name]
