@@ -46,7 +46,7 @@ build/layout/%.gds: layout/%.tcl layout/shapes.tcl
 
 # The plots need matplotlib in python3, and build/model/ from make model-thd.
 plots: layout
-	$(PYTHON_EXE) doc/plot_layout.py $(DRAWN)
+	$(PYTHON_EXE) doc/plot_layout.py $(DRAWN) giant_balance
 	for cell in $(DRAWN); do signoff extract $(CONFIG) $$cell || exit 1; done
 	python3 doc/plot_cycle.py
 	python3 doc/plot_transfer.py
@@ -81,7 +81,7 @@ space := $(subst ,, )
 
 balance-yield: all
 	-signoff sim $(CONFIG) transfer --corner tt,ss_cold,ff_hot --samples 100 --seed $(BALANCE_SEED) --out build/balance_yield
-	python3 doc/balance_yield.py build/balance_yield "make balance-yield at $$(git rev-parse --short HEAD), seed $(BALANCE_SEED), $$(date -u +%Y-%m-%d)" "the extracted $(subst $(space),$(comma) ,$(DRAWN)) (capacitance only), with the other cells as schematics" doc/balance_yield.md
+	python3 doc/balance_yield.py build/balance_yield "make balance-yield at $$(git rev-parse --short HEAD), seed $(BALANCE_SEED), $$(date -u +%Y-%m-%d)" "the extracted $(subst $(space),$(comma) ,$(DRAWN)) (capacitance only)" doc/balance_yield.md
 
 # Model records use the model alone, with parameters from one model bench run
 # at tt, and are recorded whether they pass or not.

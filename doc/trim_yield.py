@@ -56,7 +56,7 @@ def main():
     lines = [
         "# Trim yield", "",
         f"The trim bench ran on {len(runs)} mismatch samples at tt, 27 C and 1.8 V, in `{run_name}`, "
-        "on the extracted follower, x_buffer and z_mirror with the other cells as schematics. "
+        "on the six extracted leaves (capacitance only). "
         "The X search runs on the floating load and the Z- search on the returned load, on the same draw. "
         "Figures are recorded whether they meet the specification or not.", "",
         "| Figure | Worst | Sample | Note |", "|---|---|---|---|",

@@ -20,13 +20,13 @@ mkdir -p "$work/spec"
 cat > "$work/spec/table.md" <<'EOF'
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Quiescent power, bias input included, Y at VMID | at most 0.7 | 0.65156 | mW | tt | 0.65156 | 0.65156 | met on the schematic |
+| Quiescent power, bias input included, Y at VMID | at most 0.7 | 0.65156 | mW | tt | 0.65156 | 0.65156 | met |
 | \|DC load current\| before trim, printed only | no limit | 1207.3 | nA | tt temp=27 vdd=1.8 sample 1 | 26.065 | 2008.5 | measured on the schematic (stretch) |
 EOF
-printf 'row,where,value,unit,netlist\nquiescent_power,tt,0.65156,mW,schematic\nuntrimmed_dc,tt temp=27 vdd=1.8 sample 1,1207.3,nA,schematic\n' > "$work/spec/values.csv"
+printf 'row,where,value,unit,netlist\nquiescent_power,tt,0.65156,mW,layout\nuntrimmed_dc,tt temp=27 vdd=1.8 sample 1,1207.3,nA,schematic\n' > "$work/spec/values.csv"
 markers "$work/sheet.md"
 python3 doc/datasheet_results.py signoff/giant_balance.toml "$work/spec" "test run" "$work/sheet.md" >/dev/null
-grep -q '| Quiescent power, bias input included, Y at VMID | at most 0.7 | 0.65156 | mW | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |' "$work/sheet.md"
+grep -q '| Quiescent power, bias input included, Y at VMID | at most 0.7 | 0.65156 | mW | tt | met | extracted |' "$work/sheet.md"
 check $? "row with its figure, status and source"
 grep -q '| 26.065 to 2008.5 | nA | range over every run |' "$work/sheet.md"
 check $? "printed-only row gives its range"
