@@ -456,9 +456,13 @@ bus [spine 0] $ys
 
 puts "giant_balance: pins"
 
-# Label the pins in the schematic's port order, the supplies along the bottom of their rings
-lappend pins [list vss metal4 $vss_in $vss_in [expr {$width - $vss_in}] $vss_out]
-lappend pins [list vdd metal4 $vdd_in $vdd_in [expr {$width - $vdd_in}] $vdd_out]
+# Label the pins in the schematic's port order, the supplies on all four sides of their rings
+foreach {name a b} [list vss $vss_in $vss_out vdd $vdd_in $vdd_out] {
+    lappend pins [list $name metal4 $a $a [expr {$width - $a}] $b]
+    lappend pins [list $name metal4 $a [expr {$height - $b}] [expr {$width - $a}] [expr {$height - $a}]]
+    lappend pins [list $name metal4 $a $b $b [expr {$height - $b}]]
+    lappend pins [list $name metal4 [expr {$width - $b}] $b [expr {$width - $a}] [expr {$height - $b}]]
+}
 set order {vdd vss vmid ibias y x zp zn trim0 trim1 trim2 trim3 trim4 trim5
     ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 enable}
 foreach entry $pins {
