@@ -61,6 +61,23 @@ proc put {name key x y {nets {}}} {
         db [expr {$oy + $bottom}] dt [expr {$oy + $top}] pady [expr {$oy + [dict get $d pad]}]]]
 }
 
+# Draw a dummy unit as the unit's gate stripe over field, its contact strapped to the tap above
+# The dummies are gates only, because every extracted transistor is simulated with its own
+# mismatch in each deck that reads the DAC.
+proc dummy {x y ytap} {
+    global dev
+    lassign [dict get $dev(unit) diff] left bottom
+    lassign [dict get $dev(unit) poly] pl pb pr pt
+    lassign [dict get $dev(unit) contact] cl cb cr ct
+    set dx [expr {$x - $left}]
+    set dy [expr {$y - $bottom}]
+    rect poly [expr {$dx + $pl}] [expr {$dy + $pb}] [expr {$dx + $pr}] [expr {$dy + $pt}]
+    rect polycont [expr {$dx + $cl}] [expr {$dy + $cb}] [expr {$dx + $cr}] [expr {$dy + $ct}]
+    rect locali [expr {$dx + $pl}] [expr {$dy + $cb}] [expr {$dx + $pr}] [expr {$dy + $ct}]
+    rect viali [expr {$dx + $cl}] [expr {$dy + $cb}] [expr {$dx + $cr}] [expr {$dy + $ct}]
+    rect metal1 [expr {$dx + $cl - 0.06}] [expr {$dy + $cb - 0.03}] [expr {$dx + $cr + 0.06}] [expr {$ytap + 0.2}]
+}
+
 # Finger centre k of a placed device
 proc finger {name k} { return [expr {([strip $name $k] + [strip $name [expr {$k + 1}]]) / 2.0}] }
 
@@ -128,6 +145,10 @@ mos cas3 pfet_01v8_lvt 16 8 1 1 0
 mos cas4 pfet_01v8_lvt 32 8 1 1 0
 mos cas5 pfet_01v8_lvt 32 8 2 1 0
 mos cascopy pfet_01v8_lvt 16 8 1 1 0
+
+# Measure the unit's gate stripe for the dummies
+dict set dev(unit) poly [measure [dict get $dev(unit) cell] poly]
+dict set dev(unit) contact [measure [dict get $dev(unit) cell] polycont]
 
 # Reference, its cascode and the power-down pfets
 mos refsource pfet_01v8_lvt 23 8 4 1 0
@@ -240,9 +261,7 @@ for {set j 0} {$j <= $rows + 1} {incr j} {
         if {$ch eq ""} continue
         set name U$i.$j
         if {$ch eq "d"} {
-            put $name unit [slot_x $i] $y {vdd vdd}
-            rect metal1 [expr {[strip $name 0] - 0.115}] [expr {$y - 0.6}] \
-                [expr {[strip $name 1] + 0.115}] [expr {[get $name pady] + 0.115}]
+            dummy [slot_x $i] $y [expr {[slot_y [expr {$j + 1}]] - 0.85}]
             incr dummies
             continue
         }
