@@ -9,17 +9,12 @@ source [file join [file dirname [info script]] shapes.tcl]
 proc hwire {layer y x1 x2 {half 0.15}} { rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}] }
 proc vwire {layer x y1 y2 {half 0.2}} { rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 }
 
-# Stack vias from metal1 up to metal3, or to metal4
+# Stack vias from metal1 up to metal3
 proc up3 {x y {dir v}} {
     via1 $x $y $dir
     square metal2 $x $y 0.2
     via2 $x $y
     square metal3 $x $y 0.2
-}
-proc up4 {x y} {
-    up3 $x $y
-    via3 $x $y
-    square metal4 $x $y 0.25
 }
 
 # Generate a transistor and measure its diffusion
@@ -81,6 +76,11 @@ proc bar {name side f1 f2 {grow 0.17}} {
     set y [pady $name $side]
     set x1 [expr {[strip $name $f1] + 0.165}]
     set x2 [expr {[strip $name [expr {$f2 + 1}]] - 0.165}]
+    if {$x2 - $x1 < 0.26} {
+        set c [expr {($x1 + $x2) / 2.0}]
+        set x1 [expr {$c - 0.13}]
+        set x2 [expr {$c + 0.13}]
+    }
     if {$side eq "top"} {
         rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115 + $grow}]
         return [list [expr {($x1 + $x2) / 2.0}] [expr {$y + $grow / 2.0}]]
@@ -230,7 +230,7 @@ foreach g [concat D [split $loadpattern ""] D] {
 }
 
 # Place the sense-cut gates over the middle of the resistor array
-put CUT_N cut_n $xr 40.3 {mid_n mid mid_p}
+put CUT_N cut_n $xr 40.2 {mid_n mid mid_p}
 put CUT_P cut_p $xr 41.9 {mid_n mid mid_p}
 
 # Place the power-down switches beside the nodes they pull
@@ -239,16 +239,20 @@ put OFF_LA off_n 82.6 3.6 {vss la}
 put OFF_IB off_p 83.6 34.8 {vdd ib}
 
 # Place the resistor array and the capacitors
+# The zp capacitors are turned round so that every top plate faces the array, where
+# the zp and zn columns run.
 box values 0 0 0 0
 getcell $rescell child 0 0 parent ${xr}um ${yr}um
-set xczp 9.18
-set yczp 23.5
-set xcsp 14.43
-set xcsn 38.27
+set xczp 8.7
+set yczp 9.0
+set xcsp 13.9
+set xcsn 38.5
 set ycs 34.9
-foreach {cell x y} [list $returned $xczp $yczp $bypass $xcsp $ycs $bypass $xcsn $ycs] {
+set xzp 18.74
+set xzn 33.6
+foreach {cell turn x y} [list $returned 180 $xczp $yczp $bypass 180 $xcsp $ycs $bypass 0 $xcsn $ycs] {
     box values 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
+    getcell $cell $turn child 0 0 parent ${x}um ${y}um
 }
 
 puts "cm_loop: rails, taps and wells"
@@ -336,8 +340,9 @@ foreach x [lindex [array get at CUT_N,strips] 1] {
 # Run mid on metal2 between the two cut gates, out to both bypass capacitors and the pair
 set ymid 41.6
 via1 $xr $ymid
-hwire metal2 $ymid [expr {$xcsp + 2.5}] [expr {$xmid + 0.2}]
-foreach x [list [expr {$xcsp + 2.67}] [expr {$xcsn + 2.43}]] {
+set xs [list [expr {$xcsp - 2.0}] [expr {$xcsn + 2.4}]]
+hwire metal2 $ymid [expr {[lindex $xs 0] - 0.2}] [expr {$xmid + 0.2}]
+foreach x $xs {
     rect metal3 [expr {$x - 0.5}] [expr {$ycs + 2.5}] [expr {$x + 0.5}] [expr {$ymid + 0.2}]
     via2 $x $ymid
 }
@@ -352,20 +357,24 @@ foreach x1 {23.8 28.3} xd [list [seg 0] [seg 17]] {
 
 puts "cm_loop: outputs and capacitors"
 
-# ZP from the left edge to the returned-load capacitor, its bypass capacitor and the array,
-# ZN from the other end of the array to its bypass capacitor and the right edge
-set ystrap $level(1)
-up4 [seg 1] $ystrap
-up4 [seg 16] $ystrap
-hwire metal4 $ystrap 0 [expr {[seg 1] + 0.3}] 0.3
-hwire metal4 $ystrap [expr {[seg 16] - 0.3}] $width 0.3
-rect metal4 1.0 [expr {$yczp + 7.0}] 7.0 $ystrap
-rect metal4 [expr {$xcsp - 2.4}] [expr {$ycs + 2.0}] [expr {$xcsp + 1.0}] $ystrap
-rect metal4 [expr {$xcsn - 2.4}] [expr {$ycs + 2.0}] [expr {$xcsn + 1.0}] $ystrap
+# Take zp and zn from the outer segments to metal3 columns beside the array, up to the top edge
+foreach k {1 16} x [list $xzp $xzn] bottom [list $yczp $ycs] {
+    via1 [seg $k] $level(1)
+    hwire metal2 $level(1) [expr {min($x, [seg $k]) - 0.2}] [expr {max($x, [seg $k]) + 0.2}]
+    via2 $x $level(1)
+    vwire metal3 $x [expr {$bottom - 0.4}] $height
+}
+
+# Join each top plate to its column with a short metal4 tab
+# The top plates are reached on metal4 only, so the tabs are the cell's one use of it.
+foreach x [list $xzp $xzp $xzn] y [list $yczp $ycs $ycs] x2 [list [expr {$xczp + 7.5}] [expr {$xcsp + 2.5}] [expr {$xcsn - 2.5}]] {
+    rect metal4 [expr {$x + ($x2 < $x ? 0.2 : -0.2)}] [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+    via3 $x $y
+}
 
 # Take the returned-load capacitor's bottom plate down into the vss rail
-rect metal3 0.5 0.2 17.86 [expr {$yczp - 7.5}]
-for {set x 1.0} {$x <= 17.4} {set x [expr {$x + 1.0}]} { up3 $x 0.5 }
+rect metal3 [expr {$xczp - 8.6}] 0.2 [expr {$xczp + 8.6}] [expr {$yczp - 7.8}]
+for {set x 1.0} {$x <= 16.6} {set x [expr {$x + 1.0}]} { up3 $x 0.5 }
 
 puts "cm_loop: bias mirror and pair"
 
@@ -447,6 +456,16 @@ foreach {name g} $cascodes {
     }
 }
 
+# Join the two groups of each side where the cascode sources meet the load drains
+set ylla [expr {[dt LOAD] + 0.2}]
+set yllb [expr {[db C2] - 0.15}]
+foreach g {A B} y [list $ylla $yllb] {
+    set xs {}
+    foreach {name letter} $cascodes { if {$letter eq $g} { lappend xs [strip $name 1] } }
+    foreach x $xs { via1 $x $y }
+    hwire metal2 $y [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]
+}
+
 # la and cm_drive lines of both rows out to their columns and switches
 set xoff_drive [strip OFF_CM_DRIVE 1]
 set xoff_la [strip OFF_LA 1]
@@ -526,8 +545,8 @@ proc pin {name layer x1 y1 x2 y2 {index ""}} {
 pin vdd metal1 0 [expr {$height - 1.0}] 1.0 $height 1
 pin vss metal1 0 0 1.0 1.0 2
 pin vmid metal3 [expr {$xvmid - 0.2}] 0 [expr {$xvmid + 0.2}] 0.5 3
-pin zp metal4 0 [expr {$ystrap - 0.3}] 0.6 [expr {$ystrap + 0.3}] 4
-pin zn metal4 [expr {$width - 0.6}] [expr {$ystrap - 0.3}] $width [expr {$ystrap + 0.3}] 5
+pin zp metal3 [expr {$xzp - 0.2}] [expr {$height - 0.5}] [expr {$xzp + 0.2}] $height 4
+pin zn metal3 [expr {$xzn - 0.2}] [expr {$height - 0.5}] [expr {$xzn + 0.2}] $height 5
 pin cm_drive metal2 [expr {$width - 0.5}] 6.15 $width 6.45 6
 pin ib metal3 [expr {$xib - 0.2}] [expr {$height - 0.5}] [expr {$xib + 0.2}] $height 7
 pin enable metal3 [expr {$xenable - 0.2}] [expr {$height - 0.5}] [expr {$xenable + 0.2}] $height 8
@@ -536,9 +555,17 @@ pin mid metal2 [expr {$xr - 1.5}] [expr {$ymid - 0.15}] [expr {$xr - 0.8}] [expr
 
 select top cell
 lassign [box values] x1 y1 x2 y2
-puts "cm_loop: [expr {($x2 - $x1) * 0.005}] um x [expr {($y2 - $y1) * 0.005}] um"
+puts [format "cm_loop: %.2f x %.2f um" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
 
 # Write the GDS before saving, because saving into another folder renames the cell to its path
 gds write $out/cm_loop.gds
 save $out/cm_loop.mag
+
+# Count the errors under Magic's full rules, only once the GDS is written
+# A full check run before the write left the rpm implant out of the GDS, and the sense
+# segments then extracted as generic poly resistors.
+drc style drc(full)
+drc check
+drc catchup
+puts "cm_loop: [drc list count total] Magic DRC errors"
 quit -noprompt
