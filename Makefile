@@ -1,9 +1,9 @@
 # giant_balance build and checks
 
 CONFIG := signoff/giant_balance.toml
-CONFIGS := signoff/follower.toml signoff/x_buffer.toml signoff/z_mirror.toml $(CONFIG)
+CONFIGS := signoff/follower.toml signoff/x_buffer.toml signoff/z_mirror.toml signoff/cm_loop.toml $(CONFIG)
 COSIM := build/cosim/trim_sar_cosim.so
-DRAWN := follower x_buffer z_mirror
+DRAWN := follower x_buffer z_mirror cm_loop
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -51,11 +51,6 @@ xnlb llb cm_drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 xnca la la lla vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xncb cm_drive cm_drive llb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* estimated wire loads, dropped when drawn
-cwire_mid mid vss 5f
-cwire_tail tail vss 5f
-cwire_drive cm_drive vss 15f
-
 * power-down, bias to vdd and load gates to vss
 xoff_ib ib enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff_la la enable_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
