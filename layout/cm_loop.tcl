@@ -172,8 +172,9 @@ puts "cm_loop: generating devices"
 # Amplifier: bias mirror and tail, input pair, nmos loads and their cascodes
 mos bias pfet_01v8_lvt 10 4 10 0 1
 mos pair pfet_01v8_lvt 10 0.5 18 1 0
-mos load nfet_01v8 0.5 2 10 0 1
-mos cascode nfet_01v8_lvt 3 1 2 1 0
+mos load nfet_01v8 2 2 2 0 1
+mos spare nfet_01v8 2 2 1 0 1
+mos cascode nfet_01v8_lvt 3 1 4 1 0
 
 # Sense-cut gates and power-down switches
 mos cut_n nfet_01v8_lvt 1 0.5 2 0 1
@@ -207,27 +208,22 @@ set xenable 88.1
 set xenable_n 88.9
 
 # Place the amplifier rows bottom up, each centred on xa
-set loadpattern ABBA
 set pairpattern ABBAABBA
 set biaspattern ABBA
-put LOAD load $xa 3.0 [grouprow vss $loadpattern {A lla B llb}]
 put PAIR pair $xa 10.5 [grouprow tail $pairpattern {A la B cm_drive}]
 put BIAS bias $xa 22.9 [grouprow vdd $biaspattern {A ib B tail}]
 
-# Stand each cascode over the load group it feeds, so their sources meet in metal1,
-# with a shorted dummy over each outer strip of the load row
-set k 0
-foreach g [concat D [split $loadpattern ""] D] {
-    set x [strip LOAD $k]
-    switch $g {
-        A { set nets {la lla la} }
-        B { set nets {cm_drive llb cm_drive} }
-        D { set nets {vss vss vss} }
-    }
-    put C$k cascode $x 4.3 $nets
-    lappend cascodes C$k $g
-    incr k 2
-}
+# Place the load units side by side on a shared source, with a shorted dummy at each
+# end and each cascode beyond its dummy
+# Every load unit is one w=2 l=2 finger, the unit of the z_mirror steering sink that
+# copies cm_drive. Narrower fingers moved the copy enough to put the load midpoint
+# 15 mV off VMID at ss_cold.
+set yload 2.7
+put LOAD load $xa $yload {lla vss llb}
+put LOAD_L spare [expr {$xa - 4.2}] $yload {vss vss}
+put LOAD_R spare [expr {$xa + 4.2}] $yload {vss vss}
+put CAS_A cascode [expr {$xa - 9.2}] $yload {la lla la lla la}
+put CAS_B cascode [expr {$xa + 9.2}] $yload {cm_drive llb cm_drive llb cm_drive}
 
 # Place the sense-cut gates over the middle of the resistor array
 put CUT_N cut_n $xr 40.2 {mid_n mid mid_p}
@@ -412,67 +408,45 @@ netbus PAIR cm_drive [expr {[db PAIR] + 6.8}] [list $xdrive]
 
 puts "cm_loop: loads and cascodes"
 
-# Load row: sources on a metal2 bus into the outer strips, which run down to the rail
-dummy LOAD left bottom
-dummy LOAD right bottom
-foreach k [list 0 [lindex [array get at LOAD,nf] 1]] {
-    set x [strip LOAD $k]
-    rect metal1 [expr {$x - 0.115}] 0.5 [expr {$x + 0.115}] [db LOAD]
-}
-netbus LOAD vss [expr {([db LOAD] + [dt LOAD]) / 2.0}]
-set bars [groupbars LOAD bottom $loadpattern]
+# Load units: gates on bottom bars, the shared source out to the dummies
+lassign [bar LOAD bottom 0 0] xbar_la ybar
+lassign [bar LOAD bottom 1 1] xbar_drive ybar
 set yload_la 1.9
 set yload_drive [expr {[pady LOAD bottom] - 0.085}]
-foreach centre [dict get $bars A] {
-    lassign $centre x y
-    rect metal1 [expr {$x - 0.13}] [expr {$yload_la - 0.16}] [expr {$x + 0.13}] $y
-    via1 $x $yload_la
-}
-foreach centre [dict get $bars B] {
-    lassign $centre x y
-    via1 $x $yload_drive
+rect metal1 [expr {$xbar_la - 0.13}] [expr {$yload_la - 0.16}] [expr {$xbar_la + 0.13}] $ybar
+via1 $xbar_la $yload_la
+via1 $xbar_drive $yload_drive
+set ysource [expr {[db LOAD] + 1.0}]
+netbus LOAD vss $ysource [list [strip LOAD_L 1] [strip LOAD_R 0]]
+via1 [strip LOAD_L 1] $ysource
+via1 [strip LOAD_R 0] $ysource
+
+# Short the dummies over their tops and drop them to the vss rail
+dummy LOAD_L left bottom
+dummy LOAD_R right bottom
+foreach name {LOAD_L LOAD_R} outer [list [strip LOAD_L 0] [strip LOAD_R 1]] {
+    rect metal1 [expr {[strip $name 0] - 0.115}] [expr {[dt $name] - 0.1}] [expr {[strip $name 1] + 0.115}] [expr {[dt $name] + 0.3}]
+    rect metal1 [expr {$outer - 0.115}] 0.5 [expr {$outer + 0.115}] [db $name]
 }
 
-# Cascodes: diode-connected, sources straight down onto the load drains
-set ycas_drive [expr {[pady C2 top] + 0.085}]
-set ycas_la [expr {[pady C2 top] + 0.85}]
-foreach {name g} $cascodes {
-    set x [strip $name 1]
-    if {$g eq "D"} {
-        rect metal1 [expr {[strip $name 0] - 0.115}] [db $name] [expr {[strip $name 2] + 0.115}] [expr {[pady $name top] + 0.115}]
-        rect metal1 [expr {$x - 0.115}] [expr {[dt LOAD] - 0.1}] [expr {$x + 0.115}] [db $name]
-        continue
-    }
-    rect metal1 [expr {$x - 0.115}] [expr {[dt LOAD] - 0.1}] [expr {$x + 0.115}] [expr {[db $name] + 0.1}]
-    diode $name [lindex [lindex [array get at $name,nets] 1] 0] top
-    lassign [bar $name top 0 1] xb yb
-    if {$g eq "A"} {
-        rect metal1 [expr {$xb - 0.13}] $yb [expr {$xb + 0.13}] [expr {$ycas_la + 0.16}]
-        via1 $xb $ycas_la
-        lappend xcas_la $xb
-    } else {
-        via1 $xb $ycas_drive
-        lappend xcas_drive $xb
-    }
+# Cascodes: diode-connected over the top, sources back to the unit drains on metal2
+set ylink [expr {[db LOAD] + 0.4}]
+foreach name {CAS_A CAS_B} net {la cm_drive} source {lla llb} unit {0 2} {
+    diode $name $net top
+    lassign [bar $name top 0 3] xb ycas
+    via1 $xb $ycas
+    set xcas($net) $xb
+    netbus $name $source $ylink [list [strip LOAD $unit]]
+    via1 [strip LOAD $unit] $ylink
 }
 
-# Join the two groups of each side where the cascode sources meet the load drains
-set ylla [expr {[dt LOAD] + 0.2}]
-set yllb [expr {[db C2] - 0.15}]
-foreach g {A B} y [list $ylla $yllb] {
-    set xs {}
-    foreach {name letter} $cascodes { if {$letter eq $g} { lappend xs [strip $name 1] } }
-    foreach x $xs { via1 $x $y }
-    hwire metal2 $y [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]
-}
-
-# la and cm_drive lines of both rows out to their columns and switches
+# la and cm_drive out to their columns and switches, and cm_drive on to the right edge
 set xoff_drive [strip OFF_CM_DRIVE 1]
 set xoff_la [strip OFF_LA 1]
 hwire metal2 $yload_la [expr {$xla - 0.2}] [expr {$xoff_la + 0.2}]
-hwire metal2 $yload_drive [expr {[lindex [dict get $bars B] 0 0] - 0.2}] [expr {$xoff_drive + 0.2}]
-hwire metal2 $ycas_la [expr {$xla - 0.2}] [expr {[lindex $xcas_la end] + 0.2}]
-hwire metal2 $ycas_drive [expr {[lindex $xcas_drive 0] - 0.2}] [expr {$xdrive + 0.2}]
+hwire metal2 $yload_drive [expr {$xbar_drive - 0.2}] [expr {$xoff_drive + 0.2}]
+hwire metal2 $ycas [expr {$xla - 0.2}] [expr {$xcas(la) + 0.2}]
+hwire metal2 $ycas [expr {$xcas(cm_drive) - 0.2}] $width
 
 puts "cm_loop: power-down switches"
 
@@ -519,8 +493,8 @@ proc column {x ys {top {}}} {
     vwire metal3 $x [expr {$lo - 0.2}] [expr {$hi + 0.2}]
     foreach y $ys { via2 $x $y }
 }
-column $xla [list $yload_la $ycas_la [expr {[db PAIR] + 3.8}]]
-column $xdrive [list $yload_drive $ycas_drive [expr {[db PAIR] + 6.8}] 6.3]
+column $xla [list $yload_la $ycas [expr {[db PAIR] + 3.8}]]
+column $xdrive [list $yload_drive $ycas [expr {[db PAIR] + 6.8}]]
 column $xtail [list [expr {[db PAIR] + 0.8}] [expr {[db BIAS] + 1.0}]]
 column $xmid [list $ymidpair $ymid]
 column $xib [list $yib $yoff] [expr {$height - 0.2}]
@@ -528,9 +502,6 @@ column $xenable [list $yenable_low $yenable] [expr {$height - 0.2}]
 column $xenable_n [list $yenable_n_low $yenable_n] [expr {$height - 0.2}]
 column $xvmid [list $yvmid] 0.0
 vwire metal3 $xvmid 0 [expr {$yvmid + 0.2}]
-
-# cm_drive out to the right edge
-hwire metal2 6.3 [expr {$xdrive - 0.2}] $width
 
 puts "cm_loop: flattening and writing"
 
@@ -547,7 +518,7 @@ pin vss metal1 0 0 1.0 1.0 2
 pin vmid metal3 [expr {$xvmid - 0.2}] 0 [expr {$xvmid + 0.2}] 0.5 3
 pin zp metal3 [expr {$xzp - 0.2}] [expr {$height - 0.5}] [expr {$xzp + 0.2}] $height 4
 pin zn metal3 [expr {$xzn - 0.2}] [expr {$height - 0.5}] [expr {$xzn + 0.2}] $height 5
-pin cm_drive metal2 [expr {$width - 0.5}] 6.15 $width 6.45 6
+pin cm_drive metal2 [expr {$width - 0.5}] [expr {$ycas - 0.15}] $width [expr {$ycas + 0.15}] 6
 pin ib metal3 [expr {$xib - 0.2}] [expr {$height - 0.5}] [expr {$xib + 0.2}] $height 7
 pin enable metal3 [expr {$xenable - 0.2}] [expr {$height - 0.5}] [expr {$xenable + 0.2}] $height 8
 pin enable_n metal3 [expr {$xenable_n - 0.2}] [expr {$height - 0.5}] [expr {$xenable_n + 0.2}] $height 9
