@@ -21,12 +21,17 @@ xcmloop vdd vss vmid zp zn cm_drive ib_cmloop enable enable_n cm_loop
 xdac vdd vss x trim0 trim1 trim2 trim3 trim4 trim5 ib_dac enable enable_n trim_dac
 xzdac vdd vss zn ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 ib_zdac enable enable_n trim_dac
 
-* estimated wire loads, dropped when drawn
-cwire_drive drive vss 20f
-cwire_feed_p feed_p vss 15f
-cwire_feed_n feed_n vss 15f
-cwire_x x vss 40f
-cwire_enable enable vss 50f
-cwire_enable_n enable_n vss 50f
+* wire loads between the blocks
+* From the drawn macro's extraction less its leaves' own (capacitance only),
+* rounded up to 5 fF. The macro's own LVS netlist drops these lines.
+cwire_drive drive vss 15f
+cwire_feed_p feed_p vss 40f
+cwire_feed_n feed_n vss 20f
+cwire_x x vss 80f
+cwire_cm_drive cm_drive vss 15f
+cwire_zp zp vss 55f
+cwire_zn zn vss 60f
+cwire_enable enable vss 85f
+cwire_enable_n enable_n vss 80f
 
 .ends giant_balance_core
