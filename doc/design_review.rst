@@ -226,7 +226,7 @@ A reviewer with no part in the change read the specification and the plan for
 the balance margin, the power-down mode and the drawn macro, and worked each
 case by hand. PR1 and PR4 to PR7 belong to the balance and power-down step.
 PR2 and PR3 belong to the step that draws bias, cm_loop and trim_dac and the
-whole macro, and are not built yet.
+whole macro.
 
 .. list-table::
    :header-rows: 1
@@ -251,16 +251,24 @@ whole macro, and are not built yet.
      - A DAC of single binary-weighted devices cannot be placed
        common-centroid by bit, and its 31 to 32 step has 0.40 LSB of sigma.
      - serious
-     - Not built yet. Every bit stays built of equal units, placed
-       common-centroid by bit, when trim_dac is drawn.
-     - none yet (listed in the pending list)
+     - Every bit is built of equal w=2 l=8 units, 63 in all, placed in one
+       array with bit 0 at its centre and every bit point-symmetric about
+       it, with dummy gates around the array.
+     - trim_dac_steps in the trim_dac configuration on the extracted cell
+       (0.045 LSB worst, ``.ci/run`` at f202f42), the planted fault
+       trim_dac_unit_on_wrong_bit, and the trim rows over 20 samples, which
+       carry the units' mismatch
    * - PR3
      - A 235 kOhm sense resistor falls to 194 kOhm with resistors low at
        -40 C, under the 200 kOhm of the specification.
      - minor
-     - Not built yet. The built resistors are 257 kOhm a side, 206 kOhm at
-       that crossing, and the cm_loop cell's own row comes when it is drawn.
-     - none yet (listed in the pending list)
+     - The built resistors are two res_high_po of l=128 um a side, drawn as
+       eight segments each.
+     - cm_sense_resistance in the cm_loop configuration on the extracted
+       cell (242.8 kOhm worst, at ff_hot, ``.ci/run`` at f202f42), and its
+       crossing row cm_sense_resistance_crossing, 227.4 kOhm at
+       ss_cold_res_low (``signoff sim`` of the crossings configuration at
+       f202f42); ``make crossings`` runs it
    * - PR4
      - With enable low, drive and gate_n would float on about 10 pF and the
        output pair would keep about 15 uA in each copy, sourced into the

@@ -46,8 +46,9 @@ def table(spec_folder, run_name, config):
     if drawn:
         labels["schematic"] = "extracted " + ", ".join(drawn) + "; schematic rest"
     lines = [f"Figures from `{run_name}`. The Netlist column says which netlists each figure was "
-             "simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics "
-             "for the cells not drawn yet.", "",
+             "simulated on: extracted is a drawn cell's extracted layout (capacitance only), schematic "
+             "a cell not drawn yet, and configured the netlists that the configuration names, which "
+             "for giant_balance are its six extracted leaves with the wire loads between them.", "",
              "| Row | Limit | Worst | Unit | Where | Status | Netlist |", "|---|---|---|---|---|---|---|"]
     for row in rows[2:]:
         cells = [cell.strip() for cell in re.split(r"(?<!\\)\|", row.strip().strip("|"))]

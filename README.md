@@ -57,56 +57,88 @@ floating load, then the Z- search with the load centre returned to VMID.
 
 ## Layout
 
-`follower`, `x_buffer` and `z_mirror` are drawn in Magic by one script a cell
-in `layout/`, from the PDK's device generators. Input pairs and every mirror
-are common-centroid with dummies. `make layout` writes the GDS to
-`build/layout/`, and the sign-off extracts it and simulates the extracted
-netlist in every bench. The bias, common-mode loop and trim DAC are still
-simulated as schematics.
+Every leaf is drawn in Magic by one script a cell in `layout/`, from the PDK's
+device generators. Input pairs and every mirror are common-centroid with
+dummies, the sense resistors of `cm_loop` share one centroid, and each bit of
+`trim_dac` is built of equal units placed common-centroid by bit inside a
+ring of dummy gates. `layout/giant_balance.tcl` places the seven leaves and
+R_X, joins them on metal3 and metal4 in channels between the blocks, rings
+them with vss on a substrate tap and vdd on a well tap, and writes the macro's
+GDS and its LEF abstract (`lef write -hide`). `make layout` writes all of them
+to `build/layout/`. The sign-off extracts the leaves (capacitance only) and
+simulates them in every bench, and extracts the whole macro flat for its own
+configuration.
 
-The sizes are the cells' outlines as `make layout` prints them.
+The sizes are the outlines as `make layout` prints them.
 
 | Cell | Size (um) |
 |---|---|
 | follower | 108.3 x 55.1 |
 | x_buffer | 165.6 x 103.8 |
 | z_mirror | 138.0 x 64.3 |
+| bias | 118.5 x 45.4 |
+| cm_loop | 89.6 x 46.0 |
+| trim_dac (two in the macro) | 120.3 x 101.0 |
+| giant_balance, the macro | 364.0 x 396.0 |
 
+The macro's pins, from its LEF (`make layout` at f202f42). Positions are the
+pin's centre along its edge, from the lower-left corner. Each signal pin is a
+metal3 strip that ends on the edge. The supply pins are the two rings, on all
+four sides.
+
+| Pin | Edge | Metal | Position (um) |
+|---|---|---|---|
+| vss | ring, 0.5 to 3.5 um inside every edge | met4 | |
+| vdd | ring, 5.5 to 8.5 um inside every edge | met4 | |
+| ibias | left | met3 | y = 242.35 |
+| enable | left | met3 | y = 243.75 |
+| vmid | right | met3 | y = 116.95 |
+| x | right | met3 | y = 197.75 |
+| zn | right | met3 | y = 201.75 |
+| zp | right | met3 | y = 311.85 |
+| y | right | met3 | y = 339.36 |
+| trim4, trim3, trim5, trim2, trim1, trim0 | bottom | met3 | x = 94.975, 100.975, 106.49, 112.005, 121.245, 130.485 |
+| ztrim4, ztrim3, ztrim5, ztrim2, ztrim1, ztrim0 | bottom | met3 | x = 227.265, 233.265, 238.78, 244.295, 253.535, 262.775 |
+
+![giant_balance](doc/layout_giant_balance.png)
 ![follower](doc/layout_follower.png)
 ![x_buffer](doc/layout_x_buffer.png)
 ![z_mirror](doc/layout_z_mirror.png)
+![bias](doc/layout_bias.png)
+![cm_loop](doc/layout_cm_loop.png)
+![trim_dac](doc/layout_trim_dac.png)
 
 ## Results
 
 <!-- results of giant_balance: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of e16c193, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
+Figures from `signoff run in .ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted is a drawn cell's extracted layout (capacitance only), schematic a cell not drawn yet, and configured the netlists that the configuration names, which for giant_balance are its six extracted leaves with the wire loads between them.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
-| Load current amplitude, 10 kHz, 0.4 V peak input, typical | at least 95, at most 105 | 99.177 | uA | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Load current amplitude, 10 kHz, 0.4 V peak input, band set by the spread of R_X over corners and crossings plus 5 percent | at least 80, at most 125 | 90.334 | uA | ss_cold | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.99303 |  | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.99473 |  | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID | at most 1 | 0.21815 | % | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.99049 |  | ff_hot sample 4 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.99202 |  | ff_hot sample 2 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID, 10 mismatch samples at each process corner | at most 1 | 0.73378 | % | ss_cold sample 8 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Load-current THD at 50 kHz, 100 uA peak | at most -46 | -49.745 | dB | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| \|DC load current\| after trim, Y at VMID | at most 500 | 134.63 | nA | tt temp=27 vdd=1.8 sample 2 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| \|DC load current\| before trim, printed only | no limit | 405.5 | nA | tt temp=27 vdd=1.8 sample 1 | measured on the schematic (stretch) | extracted follower, x_buffer, z_mirror; schematic rest |
-| Largest change of trimmed DC load current from -40 C to 85 C and 1.62 V to 1.98 V, printed only | no limit | 239.69 | nA | tt temp=27 vdd=1.8 sample 1 | measured on the schematic (stretch) | extracted follower, x_buffer, z_mirror; schematic rest |
-| \|DC current of the ZP pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 135.4 | nA | tt temp=27 vdd=1.8 sample 2 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| \|DC current of the ZN pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 114.12 | nA | ss_cold temp=27 vdd=1.8 sample 14 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| X loop phase margin, 4 kOhm load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 62.885 | deg | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Common-mode loop phase margin, floating 4 kOhm load, worst of 0 and 5 pF on each output | at least 50 | 53.899 | deg | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| X loop phase margin, Randles load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 62.873 | deg | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Common-mode loop phase margin, floating Randles load, worst of 0 and 5 pF on each output | at least 50 | 54.358 | deg | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| I_Z+/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0072 |  | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| -I_Z-/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0072 |  | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Settling after a supply ramp: \|V_X - V_Y\| below 5 mV and load midpoint within 10 mV of VMID | at most 50 | 10.066 | us | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Quiescent power, bias input included, Y at VMID | at most 0.7 | 0.64952 | mW | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Output current noise at 10 kHz, estimated from .noise | at most 20 | 21.875 | pA/rtHz | ff_hot | missed on the schematic (stretch) | extracted follower, x_buffer, z_mirror; schematic rest |
-| Largest model error on DC load current over all 64 trim codes | at most 127 | 0.018136 | nA | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Load current amplitude, 10 kHz, 0.4 V peak input, typical | at least 95, at most 105 | 99.19 | uA | tt | met | configured |
+| Load current amplitude, 10 kHz, 0.4 V peak input, band set by the spread of R_X over corners and crossings plus 5 percent | at least 80, at most 125 | 90.343 | uA | ss_cold | met | configured |
+| I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.9932 |  | ff_hot | met | configured |
+| -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.9949 |  | ff_hot | met | configured |
+| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID | at most 1 | 0.21396 | % | ff_hot | met | configured |
+| I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.99029 |  | ff_hot sample 2 | met | configured |
+| -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.99117 |  | ss_cold sample 2 | met | configured |
+| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID, 10 mismatch samples at each process corner | at most 1 | 0.7175 | % | ss_cold sample 8 | met | configured |
+| Load-current THD at 50 kHz, 100 uA peak | at most -46 | -49.77 | dB | tt | met | configured |
+| \|DC load current\| after trim, Y at VMID | at most 500 | 129.17 | nA | tt temp=27 vdd=1.8 sample 10 | met | configured |
+| \|DC load current\| before trim, printed only | no limit | 2056 | nA | tt temp=27 vdd=1.8 sample 1 | measured (stretch) | configured |
+| Largest change of trimmed DC load current from -40 C to 85 C and 1.62 V to 1.98 V, printed only | no limit | 222.9 | nA | tt temp=27 vdd=1.8 sample 1 | measured (stretch) | configured |
+| \|DC current of the ZP pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 130.21 | nA | tt temp=27 vdd=1.8 sample 10 | met | configured |
+| \|DC current of the ZN pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 124.31 | nA | tt temp=27 vdd=1.8 sample 7 | met | configured |
+| X loop phase margin, 4 kOhm load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 62.959 | deg | ff_hot | met | configured |
+| Common-mode loop phase margin, floating 4 kOhm load, worst of 0 and 5 pF on each output | at least 50 | 52.357 | deg | tt | met | configured |
+| X loop phase margin, Randles load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 62.946 | deg | ff_hot | met | configured |
+| Common-mode loop phase margin, floating Randles load, worst of 0 and 5 pF on each output | at least 50 | 52.621 | deg | tt | met | configured |
+| I_Z+/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0072 |  | tt | met | configured |
+| -I_Z-/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0072 |  | tt | met | configured |
+| Settling after a supply ramp: \|V_X - V_Y\| below 5 mV and load midpoint within 10 mV of VMID | at most 50 | 10.066 | us | ff_hot | met | configured |
+| Quiescent power, bias input included, Y at VMID | at most 0.7 | 0.6498 | mW | tt | met | configured |
+| Output current noise at 10 kHz, estimated from .noise | at most 20 | 21.895 | pA/rtHz | ff_hot | missed (stretch) | configured |
+| Largest model error on DC load current over all 64 trim codes | at most 127 | 0.01697 | nA | tt | met | configured |
 | Failed checks of the self-checking trim bench around the model | at most 0 | 0 |  | tt | met | configured |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | met | configured |
 | Router violations after the stock flow | at most 0 | 0 |  | tt | met | configured |
@@ -114,32 +146,30 @@ Figures from `signoff run in .ci/run on a clean clone of e16c193, with the locke
 | Hold slack at the slow corner, 5 percent derate | at least 0 | 0.974 | ns | tt | met | configured |
 | Setup slack at the fast corner, 5 percent derate | at least 0 | 58.877 | ns | tt | met | configured |
 | Hold slack at the fast corner, 5 percent derate | at least 0 | 0.2744 | ns | tt | met | configured |
-| Least DAC output resistance at X over codes 0, 32 and 63 and X = VMID +/- 0.4 V | at least 4 | 25.068 | MOhm | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| X loop unity-gain frequency at Y = VMID, 10 pF on X | at least 1 | 2.2035 | MHz | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Largest over smallest X loop unity-gain frequency over Y = VMID and VMID +/- 0.4 V | at most 1.5 | 1.2355 |  | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| X loop gain magnitude at 50 kHz, Y = VMID, 10 pF on X | at least 40 | 42.991 |  | ss_cold | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Drift and returned-load runs whose DAC pins did not carry the code found at 27 C | at most 0 | 0 |  | tt temp=27 vdd=1.8 sample 1 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Untrimmed DC load current repeated after the drift runs, less the first reading | at most 1 | 0.076 | nA | ff_hot temp=27 vdd=1.8 sample 20 | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Largest model error on the DC current of the ZN pin over all 64 Z- codes, load centre returned to VMID | at most 127 | 0.085512 | nA | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Supply current of the DUT's vdd pin 30 to 50 us after enable falls, Y at VMID, ibias source on, floating load | at most 1000 | 4.0789 | nA | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Supply current with enable low as in powerdown_supply, at ss_cold | at most 3.4 | 1.6859 | nA | ss_cold | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Supply current with enable low as in powerdown_supply, at ff_hot | at most 1240 | 465.27 | nA | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Largest DC current of ZP or ZN with enable low, each pin held at VMID - 0.2 V and VMID + 0.2 V | at most 50 | 39.034 | nA | ff_hot | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Resistance between ZP and ZN with enable low, a 0.4 V step on one held pin over the change of the other pin's current, the smaller of the two directions | at least 100 | 7935.3 | MOhm | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Time from enable rising to the last exit from the band \|V_X - V_Y\| < 5 mV, load current within 1 percent of final, load midpoint within 10 mV of VMID, floating 4 kOhm load, Y at VMID + 0.2 V | at most 50 | 2.6355 | us | ss_cold | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Largest charge into ZP or ZN over 100 us after either enable edge, Randles load a side with its body returned to VMID, Y at VMID, trimmed X code | at most 1000 | 39.165 | pC | ss_cold | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
-| Trimmed DC load current after a power-down cycle less that before, floating load, Y at VMID, X code found in the bench and held on the pins | at most 10 | 0 | nA | tt | met on the schematic | extracted follower, x_buffer, z_mirror; schematic rest |
+| Least DAC output resistance at X over codes 0, 32 and 63 and X = VMID +/- 0.4 V | at least 4 | 33.62 | MOhm | ff_hot | met | configured |
+| X loop unity-gain frequency at Y = VMID, 10 pF on X | at least 1 | 2.2035 | MHz | ff_hot | met | configured |
+| Largest over smallest X loop unity-gain frequency over Y = VMID and VMID +/- 0.4 V | at most 1.5 | 1.2362 |  | ff_hot | met | configured |
+| X loop gain magnitude at 50 kHz, Y = VMID, 10 pF on X | at least 40 | 42.998 |  | ss_cold | met | configured |
+| Drift and returned-load runs whose DAC pins did not carry the code found at 27 C | at most 0 | 0 |  | tt temp=27 vdd=1.8 sample 1 | met | configured |
+| Untrimmed DC load current repeated after the drift runs, less the first reading | at most 1 | 0.05 | nA | ff_hot temp=27 vdd=1.8 sample 1 | met | configured |
+| Largest model error on the DC current of the ZN pin over all 64 Z- codes, load centre returned to VMID | at most 127 | 0.052448 | nA | tt | met | configured |
+| Supply current of the DUT's vdd pin 30 to 50 us after enable falls, Y at VMID, ibias source on, floating load | at most 1000 | 3.4333 | nA | tt | met | configured |
+| Supply current with enable low as in powerdown_supply, at ss_cold | at most 3.4 | 1.1663 | nA | ss_cold | met | configured |
+| Supply current with enable low as in powerdown_supply, at ff_hot | at most 1240 | 451.65 | nA | ff_hot | met | configured |
+| Largest DC current of ZP or ZN with enable low, each pin held at VMID - 0.2 V and VMID + 0.2 V | at most 50 | 36.245 | nA | ff_hot | met | configured |
+| Resistance between ZP and ZN with enable low, a 0.4 V step on one held pin over the change of the other pin's current, the smaller of the two directions | at least 100 | 7933.2 | MOhm | tt | met | configured |
+| Time from enable rising to the last exit from the band \|V_X - V_Y\| < 5 mV, load current within 1 percent of final, load midpoint within 10 mV of VMID, floating 4 kOhm load, Y at VMID + 0.2 V | at most 50 | 3.5018 | us | ss_cold | met | configured |
+| Largest charge into ZP or ZN over 100 us after either enable edge, Randles load a side with its body returned to VMID, Y at VMID, trimmed X code | at most 1000 | 39.267 | pC | ss_cold | met | configured |
+| Trimmed DC load current after a power-down cycle less that before, floating load, Y at VMID, X code found in the bench and held on the pins | at most 10 | 0 | nA | tt | met | configured |
 <!-- end of results of giant_balance -->
 
-The whole of `.ci/run` on that clone, with an empty HOME, all four
-configurations and the lock compared, took 15 min 14 s on 8 cores and
-81 min 37 s of user time (`time bash .ci/run`), and every configuration ended
-SIGNOFF PASS, with all five planted faults caught. A second whole run on a
-clean clone of 13772a3, which differs from e16c193 in documents and the
-pending list only, gave the same figures in 14 min 9 s and 71 min 36 s of user
-time. For the two printed-only
+The whole of `.ci/run` on that clone, with an empty HOME, all eight
+configurations and the lock compared, took 19 min 3 s on 8 cores and
+100 min 49 s of user time (`time bash .ci/run`), and every configuration ended
+SIGNOFF PASS, with all six planted faults caught. The 60 trim decks took 52.7 s
+each on average there, about half of the user time. For the two printed-only
 rows the sign-off table gives the first sample, so their range is given here:
-28 to 1827 nA before trim, and 158 to 527 nA of drift. The drift was 9.1 to
+15 to 2571 nA before trim, and 149 to 565 nA of drift. The drift was 9.1 to
 182 nA before the balance work, and the cascode-gate clamps of the X buffer
 account for most of the rise (design notes, drift and the cascode clamps).
 
@@ -153,7 +183,7 @@ Each drawn cell has a configuration of its own, whose block bench runs on the
 extracted cell alone at the same three corners.
 
 <!-- results of follower: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of e16c193, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
+Figures from `signoff run in .ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted is a drawn cell's extracted layout (capacitance only), schematic a cell not drawn yet, and configured the netlists that the configuration names, which for giant_balance are its six extracted leaves with the wire loads between them.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -161,7 +191,7 @@ Figures from `signoff run in .ci/run on a clean clone of e16c193, with the locke
 <!-- end of results of follower -->
 
 <!-- results of x_buffer: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of e16c193, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
+Figures from `signoff run in .ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted is a drawn cell's extracted layout (capacitance only), schematic a cell not drawn yet, and configured the netlists that the configuration names, which for giant_balance are its six extracted leaves with the wire loads between them.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -169,20 +199,57 @@ Figures from `signoff run in .ci/run on a clean clone of e16c193, with the locke
 <!-- end of results of x_buffer -->
 
 <!-- results of z_mirror: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of e16c193, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted layouts (capacitance only) for the drawn cells, and schematics for the cells not drawn yet.
+Figures from `signoff run in .ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted is a drawn cell's extracted layout (capacitance only), schematic a cell not drawn yet, and configured the netlists that the configuration names, which for giant_balance are its six extracted leaves with the wire loads between them.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
 | \|I_ZN + I_F\| as a share of I_F at 100 kHz, 100 uA peak, where I_F is the net current of the two feed copies, ZN returned to VMID through 2 kOhm | at most 1 | 0.90194 | % | ff_hot | met | extracted |
 <!-- end of results of z_mirror -->
 
-Five faults are planted by the sign-off in a copy of the project, each a slip
+<!-- results of bias: written by doc/results.py -->
+Figures from `signoff run in .ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted is a drawn cell's extracted layout (capacitance only), schematic a cell not drawn yet, and configured the netlists that the configuration names, which for giant_balance are its six extracted leaves with the wire loads between them.
+
+| Row | Limit | Worst | Unit | Where | Status | Netlist |
+|---|---|---|---|---|---|---|
+| Largest error of any bias output against its share of ibias, ibias 10 uA, each output pin held at the voltage that its block gives it, enable high | at most 3 | 0.47446 | % | ff_hot | met | extracted |
+<!-- end of results of bias -->
+
+<!-- results of cm_loop: written by doc/results.py -->
+Figures from `signoff run in .ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted is a drawn cell's extracted layout (capacitance only), schematic a cell not drawn yet, and configured the netlists that the configuration names, which for giant_balance are its six extracted leaves with the wire loads between them.
+
+| Row | Limit | Worst | Unit | Where | Status | Netlist |
+|---|---|---|---|---|---|---|
+| Smaller of the DC resistances from ZP and from ZN to the sense midpoint, enable high | at least 200 | 242.83 | kOhm | ff_hot | met | extracted |
+<!-- end of results of cm_loop -->
+
+<!-- results of trim_dac: written by doc/results.py -->
+Figures from `signoff run in .ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted is a drawn cell's extracted layout (capacitance only), schematic a cell not drawn yet, and configured the netlists that the configuration names, which for giant_balance are its six extracted leaves with the wire loads between them.
+
+| Row | Limit | Worst | Unit | Where | Status | Netlist |
+|---|---|---|---|---|---|---|
+| Largest difference of a code step of the output current from 127 nA, over the 63 steps, in units of 127 nA, output at VMID, bias input fed as the bias block feeds it | at most 0.5 | 0.044744 | LSB | ff_hot | met | extracted |
+<!-- end of results of trim_dac -->
+
+The assembled macro has a configuration of its own, `signoff/macro.toml`,
+which extracts it flat with every wire between its blocks and runs the
+transfer bench on it.
+
+<!-- results of macro: written by doc/results.py -->
+Figures from `signoff run in .ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted is a drawn cell's extracted layout (capacitance only), schematic a cell not drawn yet, and configured the netlists that the configuration names, which for giant_balance are its six extracted leaves with the wire loads between them.
+
+| Row | Limit | Worst | Unit | Where | Status | Netlist |
+|---|---|---|---|---|---|---|
+| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, 100 uA peak, load centre returned to VMID, on the whole extracted macro with every wire between its blocks | at most 1 | 0.21328 | % | ff_hot | met | extracted |
+<!-- end of results of macro -->
+
+Six faults are planted by the sign-off in a copy of the project, each a slip
 that a designer could make, and each must turn a passing row into a failing
-one.
+one. The two in cm_loop are drawn in its layout script.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | z_mirror_copy_on_reference | One copy unit of the drawn nmos Z- mirror has its drain on the reference bus | z_mirror_error, z_mirror configuration |
+| trim_dac_unit_on_wrong_bit | One bit-5 unit of the drawn DAC array has its drain on bit 4's track, so the bits hold 31 and 17 units | trim_dac_steps, trim_dac configuration |
 | cm_loop_inputs_swapped | The gates of the common-mode amplifier pair are swapped, so the loop's feedback turns positive | startup, giant_balance configuration |
 | x_dac_bits_swapped | The core wires trim3 and trim4 to each other's bit of the X DAC, so the DAC alone measures right but the macro is 8 LSB off wherever one of the two is set | model_agreement, giant_balance configuration |
 | sar_z_sign_inverted | The Z- search keeps the bit on the opposite sign, so it runs the code to a limit | sar_bench, giant_balance configuration |

@@ -22,18 +22,25 @@ which you place with the chip's logic, or from stored codes.
 
 ## Pins
 
-| Pin | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | 1.62 V to 1.98 V |
-| vmid | input | Mid-supply reference. Return of R_X and target of the common-mode loop |
-| ibias | input | Bias current, 10 uA into the pin |
-| y | input | Drive voltage, VMID +/- 0.4 V. A gate input |
-| x | inout | X terminal. Leave it open, or connect a test pad of up to 10 pF. Any current drawn from X appears at both outputs |
-| zp | output | I_ZP = I_X, to the first electrode |
-| zn | output | I_ZN = -I_X, to the second electrode |
-| trim0 to trim5 | input | X DAC code, offset binary, trim0 the LSB. Code 32 is the middle |
-| ztrim0 to ztrim5 | input | Z- DAC code, offset binary, ztrim0 the LSB. Code 32 is the middle |
-| enable | input | 1.8 V logic. High runs the macro, low powers it down (see Power-down) |
+giant_balance is a hard macro of 364.0 x 396.0 um. Each signal pin is a metal3
+strip that ends on the macro's edge, and the supply pins are two rings in
+metal4 on all four sides, vss outside (0.5 to 3.5 um from every edge) and vdd
+inside (5.5 to 8.5 um). Edges, metals and positions are those of its LEF
+(`make layout` at f202f42), and positions are the pin's centre along its edge
+from the lower-left corner.
+
+| Pin | Direction | Edge | Metal | Position (um) | Function |
+|---|---|---|---|---|---|
+| vdd, vss | supply | rings | met4 | | 1.62 V to 1.98 V |
+| vmid | input | right | met3 | y = 116.95 | Mid-supply reference. Return of R_X and target of the common-mode loop |
+| ibias | input | left | met3 | y = 242.35 | Bias current, 10 uA into the pin |
+| y | input | right | met3 | y = 339.36 | Drive voltage, VMID +/- 0.4 V. A gate input |
+| x | inout | right | met3 | y = 197.75 | X terminal. Leave it open, or connect a test pad of up to 10 pF. Any current drawn from X appears at both outputs |
+| zp | output | right | met3 | y = 311.85 | I_ZP = I_X, to the first electrode |
+| zn | output | right | met3 | y = 201.75 | I_ZN = -I_X, to the second electrode |
+| trim0 to trim5 | input | bottom | met3 | x = 130.485, 121.245, 112.005, 100.975, 94.975, 106.49 | X DAC code, offset binary, trim0 the LSB. Code 32 is the middle |
+| ztrim0 to ztrim5 | input | bottom | met3 | x = 262.775, 253.535, 244.295, 233.265, 227.265, 238.78 | Z- DAC code, offset binary, ztrim0 the LSB. Code 32 is the middle |
+| enable | input | left | met3 | y = 243.75 | 1.8 V logic. High runs the macro, low powers it down (see Power-down) |
 
 ## Operating conditions
 
@@ -215,9 +222,10 @@ assign sign = target ? (i_zn < 0.0) : (i_load > 0.0);
 ## Specification
 
 Each row below is a row of the sign-off configuration `signoff/giant_balance.toml`
-with the specification's limits that it includes, or of the configuration of
+with the specification's limits that it includes, of the configuration of
 one drawn cell (`signoff/follower.toml`, `signoff/x_buffer.toml`,
-`signoff/z_mirror.toml`). Worst is the worst figure over the corners and
+`signoff/z_mirror.toml`, `signoff/bias.toml`, `signoff/cm_loop.toml`,
+`signoff/trim_dac.toml`), or of the whole drawn macro (`signoff/macro.toml`). Worst is the worst figure over the corners and
 mismatch samples that the row covers, found at Where. The corners are tt
 (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and
 ff_hot (1.98 V, 85 C, resistors and capacitors low).
@@ -226,8 +234,8 @@ The Source column says what each figure was simulated on:
 
 | Source | Meaning |
 |---|---|
-| extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac | The whole macro, with the three drawn cells extracted from their layout (capacitance only) and the three cells not drawn yet as schematics |
-| extracted | One drawn cell alone, extracted from its layout |
+| configured | The netlists that the configuration names: the six leaves extracted from their layouts (capacitance only), with the wire loads between them taken from the drawn macro |
+| extracted | One drawn cell alone, extracted from its layout, or under Whole drawn macro the macro extracted flat with every wire between its blocks |
 | model against ... | The real-number model compared with the transistors named |
 | trim_sar RTL around the model | The trim register's RTL in a self-checking testbench around the real-number model |
 | trim_sar RTL | The trim register's RTL alone |
@@ -240,34 +248,34 @@ nothing.
 ### Macro
 
 <!-- specification of giant_balance: written by doc/datasheet_results.py -->
-Figures from `.ci/run on a clean clone of e16c193, with the locked limits compared, 2026-12-25`.
+Figures from `.ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
-| Load current amplitude, 10 kHz, 0.4 V peak input, typical | at least 95, at most 105 | 99.177 | uA | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Load current amplitude, 10 kHz, 0.4 V peak input, band set by the spread of R_X over corners and crossings plus 5 percent | at least 80, at most 125 | 90.334 | uA | ss_cold | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.99303 |  | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.99473 |  | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID | at most 1 | 0.21815 | % | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.99049 |  | ff_hot sample 4 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.99202 |  | ff_hot sample 2 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID, 10 mismatch samples at each process corner | at most 1 | 0.73378 | % | ss_cold sample 8 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Load-current THD at 50 kHz, 100 uA peak | at most -46 | -49.745 | dB | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| \|DC load current\| after trim, Y at VMID | at most 500 | 134.63 | nA | tt temp=27 vdd=1.8 sample 2 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| \|DC load current\| before trim, printed only | no limit | 28.284 to 1826.6 | nA | range over every run | measured (stretch) | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Largest change of trimmed DC load current from -40 C to 85 C and 1.62 V to 1.98 V, printed only | no limit | 157.83 to 527.43 | nA | range over every run | measured (stretch) | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| \|DC current of the ZP pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 135.4 | nA | tt temp=27 vdd=1.8 sample 2 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| \|DC current of the ZN pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 114.12 | nA | ss_cold temp=27 vdd=1.8 sample 14 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| X loop phase margin, 4 kOhm load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 62.885 | deg | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Common-mode loop phase margin, floating 4 kOhm load, worst of 0 and 5 pF on each output | at least 50 | 53.899 | deg | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| X loop phase margin, Randles load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 62.873 | deg | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Common-mode loop phase margin, floating Randles load, worst of 0 and 5 pF on each output | at least 50 | 54.358 | deg | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| I_Z+/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0072 |  | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| -I_Z-/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0072 |  | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Settling after a supply ramp: \|V_X - V_Y\| below 5 mV and load midpoint within 10 mV of VMID | at most 50 | 10.066 | us | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Quiescent power, bias input included, Y at VMID | at most 0.7 | 0.64952 | mW | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Output current noise at 10 kHz, estimated from .noise | at most 20 | 21.875 | pA/rtHz | ff_hot | missed (stretch) | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Largest model error on DC load current over all 64 trim codes | at most 127 | 0.018136 | nA | tt | met | model against extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Load current amplitude, 10 kHz, 0.4 V peak input, typical | at least 95, at most 105 | 99.19 | uA | tt | met | configured |
+| Load current amplitude, 10 kHz, 0.4 V peak input, band set by the spread of R_X over corners and crossings plus 5 percent | at least 80, at most 125 | 90.343 | uA | ss_cold | met | configured |
+| I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.9932 |  | ff_hot | met | configured |
+| -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.9949 |  | ff_hot | met | configured |
+| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID | at most 1 | 0.21396 | % | ff_hot | met | configured |
+| I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.99029 |  | ff_hot sample 2 | met | configured |
+| -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.99117 |  | ss_cold sample 2 | met | configured |
+| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID, 10 mismatch samples at each process corner | at most 1 | 0.7175 | % | ss_cold sample 8 | met | configured |
+| Load-current THD at 50 kHz, 100 uA peak | at most -46 | -49.77 | dB | tt | met | configured |
+| \|DC load current\| after trim, Y at VMID | at most 500 | 129.17 | nA | tt temp=27 vdd=1.8 sample 10 | met | configured |
+| \|DC load current\| before trim, printed only | no limit | 14.664 to 2570.8 | nA | range over every run | measured (stretch) | configured |
+| Largest change of trimmed DC load current from -40 C to 85 C and 1.62 V to 1.98 V, printed only | no limit | 149.44 to 565.13 | nA | range over every run | measured (stretch) | configured |
+| \|DC current of the ZP pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 130.21 | nA | tt temp=27 vdd=1.8 sample 10 | met | configured |
+| \|DC current of the ZN pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 124.31 | nA | tt temp=27 vdd=1.8 sample 7 | met | configured |
+| X loop phase margin, 4 kOhm load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 62.959 | deg | ff_hot | met | configured |
+| Common-mode loop phase margin, floating 4 kOhm load, worst of 0 and 5 pF on each output | at least 50 | 52.357 | deg | tt | met | configured |
+| X loop phase margin, Randles load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 62.946 | deg | ff_hot | met | configured |
+| Common-mode loop phase margin, floating Randles load, worst of 0 and 5 pF on each output | at least 50 | 52.621 | deg | tt | met | configured |
+| I_Z+/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0072 |  | tt | met | configured |
+| -I_Z-/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0072 |  | tt | met | configured |
+| Settling after a supply ramp: \|V_X - V_Y\| below 5 mV and load midpoint within 10 mV of VMID | at most 50 | 10.066 | us | ff_hot | met | configured |
+| Quiescent power, bias input included, Y at VMID | at most 0.7 | 0.6498 | mW | tt | met | configured |
+| Output current noise at 10 kHz, estimated from .noise | at most 20 | 21.895 | pA/rtHz | ff_hot | missed (stretch) | configured |
+| Largest model error on DC load current over all 64 trim codes | at most 127 | 0.01697 | nA | tt | met | model against configured |
 | Failed checks of the self-checking trim bench around the model | at most 0 | 0 |  | tt | met | trim_sar RTL around the model |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | met | trim_sar RTL |
 | Router violations after the stock flow | at most 0 | 0 |  | tt | met | trim_sar routed by the stock flow |
@@ -275,33 +283,30 @@ Figures from `.ci/run on a clean clone of e16c193, with the locked limits compar
 | Hold slack at the slow corner, 5 percent derate | at least 0 | 0.974 | ns | tt | met | trim_sar routed by the stock flow |
 | Setup slack at the fast corner, 5 percent derate | at least 0 | 58.877 | ns | tt | met | trim_sar routed by the stock flow |
 | Hold slack at the fast corner, 5 percent derate | at least 0 | 0.2744 | ns | tt | met | trim_sar routed by the stock flow |
-| Least DAC output resistance at X over codes 0, 32 and 63 and X = VMID +/- 0.4 V | at least 4 | 25.068 | MOhm | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| X loop unity-gain frequency at Y = VMID, 10 pF on X | at least 1 | 2.2035 | MHz | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Largest over smallest X loop unity-gain frequency over Y = VMID and VMID +/- 0.4 V | at most 1.5 | 1.2355 |  | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| X loop gain magnitude at 50 kHz, Y = VMID, 10 pF on X | at least 40 | 42.991 |  | ss_cold | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Drift and returned-load runs whose DAC pins did not carry the code found at 27 C | at most 0 | 0 |  | tt temp=27 vdd=1.8 sample 1 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Untrimmed DC load current repeated after the drift runs, less the first reading | at most 1 | 0.076 | nA | ff_hot temp=27 vdd=1.8 sample 20 | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Largest model error on the DC current of the ZN pin over all 64 Z- codes, load centre returned to VMID | at most 127 | 0.085512 | nA | tt | met | model against extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Supply current of the DUT's vdd pin 30 to 50 us after enable falls, Y at VMID, ibias source on, floating load | at most 1000 | 4.0789 | nA | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Supply current with enable low as in powerdown_supply, at ss_cold | at most 3.4 | 1.6859 | nA | ss_cold | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Supply current with enable low as in powerdown_supply, at ff_hot | at most 1240 | 465.27 | nA | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Largest DC current of ZP or ZN with enable low, each pin held at VMID - 0.2 V and VMID + 0.2 V | at most 50 | 39.034 | nA | ff_hot | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Resistance between ZP and ZN with enable low, a 0.4 V step on one held pin over the change of the other pin's current, the smaller of the two directions | at least 100 | 7935.3 | MOhm | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Time from enable rising to the last exit from the band \|V_X - V_Y\| < 5 mV, load current within 1 percent of final, load midpoint within 10 mV of VMID, floating 4 kOhm load, Y at VMID + 0.2 V | at most 50 | 2.6355 | us | ss_cold | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Largest charge into ZP or ZN over 100 us after either enable edge, Randles load a side with its body returned to VMID, Y at VMID, trimmed X code | at most 1000 | 39.165 | pC | ss_cold | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
-| Trimmed DC load current after a power-down cycle less that before, floating load, Y at VMID, X code found in the bench and held on the pins | at most 10 | 0 | nA | tt | met | extracted follower, x_buffer, z_mirror; schematic bias, cm_loop, trim_dac |
+| Least DAC output resistance at X over codes 0, 32 and 63 and X = VMID +/- 0.4 V | at least 4 | 33.62 | MOhm | ff_hot | met | configured |
+| X loop unity-gain frequency at Y = VMID, 10 pF on X | at least 1 | 2.2035 | MHz | ff_hot | met | configured |
+| Largest over smallest X loop unity-gain frequency over Y = VMID and VMID +/- 0.4 V | at most 1.5 | 1.2362 |  | ff_hot | met | configured |
+| X loop gain magnitude at 50 kHz, Y = VMID, 10 pF on X | at least 40 | 42.998 |  | ss_cold | met | configured |
+| Drift and returned-load runs whose DAC pins did not carry the code found at 27 C | at most 0 | 0 |  | tt temp=27 vdd=1.8 sample 1 | met | configured |
+| Untrimmed DC load current repeated after the drift runs, less the first reading | at most 1 | 0.05 | nA | ff_hot temp=27 vdd=1.8 sample 1 | met | configured |
+| Largest model error on the DC current of the ZN pin over all 64 Z- codes, load centre returned to VMID | at most 127 | 0.052448 | nA | tt | met | model against configured |
+| Supply current of the DUT's vdd pin 30 to 50 us after enable falls, Y at VMID, ibias source on, floating load | at most 1000 | 3.4333 | nA | tt | met | configured |
+| Supply current with enable low as in powerdown_supply, at ss_cold | at most 3.4 | 1.1663 | nA | ss_cold | met | configured |
+| Supply current with enable low as in powerdown_supply, at ff_hot | at most 1240 | 451.65 | nA | ff_hot | met | configured |
+| Largest DC current of ZP or ZN with enable low, each pin held at VMID - 0.2 V and VMID + 0.2 V | at most 50 | 36.245 | nA | ff_hot | met | configured |
+| Resistance between ZP and ZN with enable low, a 0.4 V step on one held pin over the change of the other pin's current, the smaller of the two directions | at least 100 | 7933.2 | MOhm | tt | met | configured |
+| Time from enable rising to the last exit from the band \|V_X - V_Y\| < 5 mV, load current within 1 percent of final, load midpoint within 10 mV of VMID, floating 4 kOhm load, Y at VMID + 0.2 V | at most 50 | 3.5018 | us | ss_cold | met | configured |
+| Largest charge into ZP or ZN over 100 us after either enable edge, Randles load a side with its body returned to VMID, Y at VMID, trimmed X code | at most 1000 | 39.267 | pC | ss_cold | met | configured |
+| Trimmed DC load current after a power-down cycle less that before, floating load, Y at VMID, X code found in the bench and held on the pins | at most 10 | 0 | nA | tt | met | configured |
 
 Parts of the specification still open:
 
 | Item | State |
 |---|---|
-| output_noise_stretch | missed stretch row after three recorded attempts, 21.9 pA/rtHz at ff_hot against 20, with 19.8 at tt and 19.1 at ss_cold (.ci/run at e16c193); it was 20.8 at ff_hot before the Z+ copy gate resistors of the balance work, which add about 0.7 to 1 pA/rtHz. Attempts: the follower's nmos mirror was lengthened to l=6 (30.1 to about 18 at tt), and two shorter mirrors were tried (design notes, output noise) |
-| bias_drawn | not built yet: bias is simulated as a schematic; its layout, its configuration and the locked row bias_outputs (signoff/bias.limits.toml) come with the step that draws it |
-| cm_loop_drawn | not built yet: cm_loop is simulated as a schematic; its layout, its configuration and the locked row cm_sense_resistance (signoff/cm_loop.limits.toml) come with the step that draws it |
-| trim_dac_drawn | not built yet: trim_dac is simulated as a schematic; its layout with equal units placed common-centroid by bit, its configuration and the locked row trim_dac_steps (signoff/trim_dac.limits.toml) come with the step that draws it |
-| macro_drawn | not built yet: the assembled macro with its LEF, its configuration and the locked row macro_balance (signoff/macro.limits.toml) |
+| output_noise_stretch | missed stretch row after three recorded attempts, 21.9 pA/rtHz at ff_hot against 20, with 19.8 at tt and 19.1 at ss_cold (.ci/run at e16c193, and the same with all six leaves drawn at f202f42); it was 20.8 at ff_hot before the Z+ copy gate resistors of the balance work, which add about 0.7 to 1 pA/rtHz. Attempts: the follower's nmos mirror was lengthened to l=6 (30.1 to about 18 at tt), and two shorter mirrors were tried (design notes, output noise) |
 | balance_margin_aim | aim of the balance over 100 mismatch samples missed after recorded attempts (design notes, balance margin): mean + 3 sigma 0.932 percent at ss_cold against 0.85 (0.659 at tt, 0.645 at ff_hot), in-phase sigma 0.244 at tt and 0.352 at ss_cold against 0.2, 1 of 100 samples over the 1 percent limit at ss_cold (make balance-yield at 81d2a7b); the quadrature part (0.009 sigma) and the nominal (0.05 to 0.22 percent) meet it |
-| trim_drift_clamps | printed-only drift rose to 158 to 527 nA (.ci/run at e16c193) from 9.1 to 182 nA, because the X buffer's cascode-gate clamps conduct near standby and move the copies' V_DS with temperature (design notes, drift and the cascode clamps); a clamp that stays off at standby at every temperature is not built yet |
+| trim_drift_clamps | printed-only drift rose to 158 to 527 nA (.ci/run at e16c193), 149 to 565 nA with all six leaves drawn (.ci/run at f202f42), from 9.1 to 182 nA, because the X buffer's cascode-gate clamps conduct near standby and move the copies' V_DS with temperature (design notes, drift and the cascode clamps); a clamp that stays off at standby at every temperature is not built yet |
+| magic_drc_before_gds | finding of the leaf drawing for the machine's known traps, which this project does not edit: in a cell script, Magic's full-rule DRC (drc style drc(full)) run before `gds write` dropped the high-resistance poly marker (86/20) and the rpm implant from the written GDS, so the poly resistors extracted as generic poly and LVS failed; the cm_loop and trim_dac scripts switch to the full rules only after writing |
 <!-- end of specification of giant_balance -->
 
 The balance row under mismatch holds 10 samples a corner. Over 100 samples a
@@ -316,7 +321,7 @@ above the 1 percent limit at ss_cold. The spread is set by the in-phase part
 ### Drawn cells
 
 <!-- specification of follower: written by doc/datasheet_results.py -->
-Figures from `.ci/run on a clean clone of e16c193, with the locked limits compared, 2026-12-25`.
+Figures from `.ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
@@ -324,7 +329,7 @@ Figures from `.ci/run on a clean clone of e16c193, with the locked limits compar
 <!-- end of specification of follower -->
 
 <!-- specification of x_buffer: written by doc/datasheet_results.py -->
-Figures from `.ci/run on a clean clone of e16c193, with the locked limits compared, 2026-12-25`.
+Figures from `.ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
@@ -332,12 +337,46 @@ Figures from `.ci/run on a clean clone of e16c193, with the locked limits compar
 <!-- end of specification of x_buffer -->
 
 <!-- specification of z_mirror: written by doc/datasheet_results.py -->
-Figures from `.ci/run on a clean clone of e16c193, with the locked limits compared, 2026-12-25`.
+Figures from `.ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
 | \|I_ZN + I_F\| as a share of I_F at 100 kHz, 100 uA peak, where I_F is the net current of the two feed copies, ZN returned to VMID through 2 kOhm | at most 1 | 0.90194 | % | ff_hot | met | extracted |
 <!-- end of specification of z_mirror -->
+
+<!-- specification of bias: written by doc/datasheet_results.py -->
+Figures from `.ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`.
+
+| Row | Limit | Worst | Unit | Where | Status | Source |
+|---|---|---|---|---|---|---|
+| Largest error of any bias output against its share of ibias, ibias 10 uA, each output pin held at the voltage that its block gives it, enable high | at most 3 | 0.47446 | % | ff_hot | met | extracted |
+<!-- end of specification of bias -->
+
+<!-- specification of cm_loop: written by doc/datasheet_results.py -->
+Figures from `.ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`.
+
+| Row | Limit | Worst | Unit | Where | Status | Source |
+|---|---|---|---|---|---|---|
+| Smaller of the DC resistances from ZP and from ZN to the sense midpoint, enable high | at least 200 | 242.83 | kOhm | ff_hot | met | extracted |
+<!-- end of specification of cm_loop -->
+
+<!-- specification of trim_dac: written by doc/datasheet_results.py -->
+Figures from `.ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`.
+
+| Row | Limit | Worst | Unit | Where | Status | Source |
+|---|---|---|---|---|---|---|
+| Largest difference of a code step of the output current from 127 nA, over the 63 steps, in units of 127 nA, output at VMID, bias input fed as the bias block feeds it | at most 0.5 | 0.044744 | LSB | ff_hot | met | extracted |
+<!-- end of specification of trim_dac -->
+
+### Whole drawn macro
+
+<!-- specification of macro: written by doc/datasheet_results.py -->
+Figures from `.ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`.
+
+| Row | Limit | Worst | Unit | Where | Status | Source |
+|---|---|---|---|---|---|---|
+| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, 100 uA peak, load centre returned to VMID, on the whole extracted macro with every wire between its blocks | at most 1 | 0.21328 | % | ff_hot | met | extracted |
+<!-- end of specification of macro -->
 
 ### Model records
 
@@ -357,7 +396,7 @@ To write these tables again after a run, give each configuration its spec
 folder and the run's name:
 
 ```sh
-for name in giant_balance follower x_buffer z_mirror; do
+for name in giant_balance follower x_buffer z_mirror bias cm_loop trim_dac macro; do
   python3 doc/datasheet_results.py signoff/$name.toml build/signoff/$name/spec "RUN" doc/datasheet.md
 done
 ```
@@ -403,8 +442,13 @@ other code at 32, at tt. The points are the transistors (extracted drawn cells,
 other cells as schematics) and the line is the model, both from the model bench.
 The dashed lines in the X panel are the 127 nA limit of the model agreement row.
 
-The three drawn cells, from `build/layout` as `make layout` writes it:
+The macro and its leaves, from `build/layout` as `make layout` writes it
+(f202f42):
 
+![giant_balance](layout_giant_balance.png)
 ![follower](layout_follower.png)
 ![x_buffer](layout_x_buffer.png)
 ![z_mirror](layout_z_mirror.png)
+![bias](layout_bias.png)
+![cm_loop](layout_cm_loop.png)
+![trim_dac](layout_trim_dac.png)

@@ -706,6 +706,146 @@ The figures below are from `signoff run signoff/x_buffer.toml` at 39a4ba8.
 The coupling of each lagged node to its source is about as before (10 fF for
 drive_zp, 30 fF for gate_n_zp).
 
+## The whole macro drawn
+
+bias, cm_loop and trim_dac were drawn by one script each, as the first three
+cells were, and `layout/giant_balance.tcl` assembles the seven leaves and R_X
+into the macro. Each new leaf signs off alone in its own configuration, and
+the macro signs off in `signoff/macro.toml` with its LEF.
+
+| Cell | Size (um) | Area (um2) | Transistors extracted |
+|---|---|---|---|
+| bias | 118.5 x 45.4 | 5380 | 110, 24 of them shorted dummies |
+| cm_loop | 89.6 x 46.0 | 4122 | 47, 6 of them shorted dummies |
+| trim_dac | 120.3 x 101.0 | 12143 | 123 |
+| giant_balance | 364.0 x 396.0 | 144144 | 1032, 102 of them shorted dummies |
+
+Sizes are those that `make layout` prints, and areas and counts come from the
+configurations and the extracted netlists of `.ci/run` at f202f42.
+
+### Bias
+
+The 20 source units of 2.5 uA sit in four rows of five, F X R X F, Z C R D E,
+E D R C Z and F X R X F, where R is the reference and the other letters are
+the six outputs. Every output and the reference share the array's centre. A
+dummy finger ends each row and a dummy cascode stands beside each. The output
+error is at most 0.47 percent (ff_hot) against the limit of 3.
+
+### Common-mode loop
+
+The two sense resistors are 16 segments of l=32 um, eight a side, in the
+order A B B A B A A B A B B A B A A B with a dummy segment at each end, so
+both legs share the array's centre. The input pair is two-finger groups in
+the order A B B A A B B A, and the pair, the bias mirror and the loads each
+end in dummies.
+
+- The first drawing split each w=2 l=2 load into four w=0.5 fingers. LVS
+  merged them into w=2 and passed, but narrow fingers carry another current
+  at the same gate voltage than the w=2 units of the Z- mirror's steering
+  sink that copies cm_drive, so the loop needed more input error to set the
+  sink current. At ss_cold with Y at VMID - 0.2 V the load midpoint settled
+  15.1 mV below VMID (3.0 mV on the schematic), and startup read 999 us
+  against 50. Each load unit is now one w=2 l=2 finger, as in the mirror, and
+  the offset is back to 3.0 mV (startup bench at ss_cold).
+- cm_loop_pm fell from 53.9 degrees on the schematic to 52.4 on the drawn
+  cell (tt, the worst corner). It meets 50 with little margin. Bypass
+  capacitors enlarged to 6 x 6 um gave 57.0 degrees at tt in a trial run,
+  and are not drawn.
+
+### Trim DAC
+
+The 63 bit units and the 8 units of the sink reference sit in an array of 7
+columns and 11 rows. Bit 0 is at the centre and every bit is point-symmetric
+about it, so each bit's centroid is the array's. No row carries more than four
+nets. The reference, its cascode and the sink stand beside the array, the
+sink's fingers interdigitated with its reference.
+
+The ring around the array and the six empty slots hold dummy gates: the
+unit's poly stripe, at the unit's pitch, over field and tied to vdd, with the
+well edge where a ring of dummy units would put it. Dummy transistors were
+drawn first, 40 a DAC, and every transistor of the flat netlist is simulated
+with its own mismatch draw in every deck of the macro. One trim deck (tt,
+sample 18, one thread) took 23.2 s with the schematic DAC (59 lines a DAC)
+and 40.9 s and 46.3 s in two runs with the drawn DAC of 163 transistors, each
+run alone. Deleting the 40 dummies of each DAC from that netlist cut the deck
+from 49.4 s to 34.0 s in two runs side by side, which is why the dummies are
+gates only and the drawn DAC has 123 transistors. In `.ci/run` at f202f42,
+with eight decks running at once, the 60 trim decks took 52.7 s each on
+average, about half of the run's 101 minutes of user time. The run as a whole
+took 19 min 3 s on 8 cores, against 15 min 14 s and 82 minutes of user time
+with three leaves drawn (at e16c193).
+
+The dummy gates keep the live edge units' poly pattern and well distance. What
+they give up is the dummy diffusion beside the edge units, whose stress effect
+the kit's models here do not carry, so it is neither simulated nor measured.
+The trim_dac_steps bench gives 0.020,
+0.028 and 0.045 LSB at tt, ss_cold and ff_hot against 0.5 (`.ci/run` at
+f202f42). The planted fault, one bit-5 unit joined to bit 4, reads 1.71 to
+1.92 LSB.
+
+- With the drawn DACs, trim_same_draw read 1.40 nA at ff_hot against 1. The
+  first untrimmed reading follows the step from code 0, where the cosim's
+  outputs start, to the reset code 32, and switching bit 5 kicks the DAC's ib
+  node, the gate of every cascode, through about 15 fF of drawn drain-to-gate
+  coupling (7.7 fF of it from steer_b5). That node settles with a time
+  constant of about 0.7 us, so the reading at 0.8 us was not settled, and the
+  repeat follows another code step. Deleting only the ib-to-steer capacitors
+  gave 0.35 nA. Both untrimmed readings now wait 1.8 us, as the supply steps
+  do, and the row reads 0.089 nA at ff_hot in a nominal run of the trim
+  bench, and at most 0.050 nA over the 20 samples of each corner in
+  `.ci/run` at f202f42.
+  The code steps of the search itself are judged by their sign only, and
+  every trim row holds.
+- Each res_high_po segment carries its own head resistance in the model, so
+  the ten-segment resistor of the sink's cascode bias sets ncas about 9 mV
+  above the schematic's single resistor. LVS merges series segments, so this
+  does not show there.
+
+### Assembly
+
+The two DACs sit along the bottom, so their codes run straight down to pins on
+the bottom edge. Above them the output column (follower over x_buffer over
+z_mirror) stands on the right and the common-mode loop and the mirrored bias
+on the left, against a spine channel between the two columns that every side
+port faces. Wires run on metal3 along x in the channels and on metal4 along y,
+over the leaves only where they hold no metal4. X and vmid, which carry I_X,
+are 1 um wide, and x_sense leaves the X wire just above R_X, so the follower
+senses X at the resistor. Two rings, vss on a substrate tap outside and vdd on
+a well tap inside, each in metal1 and metal4, take every leaf's rails through
+metal5 straps to the ring on its side. The stacks stand on the rails where the
+leaf has no via or upper metal near, found by the script, because a via that
+partly overlaps a leaf's via is an error.
+
+The macro's extraction, less its leaves' own, gives the wire loads between the
+blocks, which now stand in `giant_balance_core.spice` for the configurations
+that simulate the leaves one by one. They were estimates before:
+
+| Net | Estimate before (fF) | Drawn (fF) |
+|---|---|---|
+| drive | 20 | 10.9 |
+| feed_p | 15 | 35.7 |
+| feed_n | 15 | 17.4 |
+| x | 40 | 77.5 |
+| cm_drive to cm_gate | none | 14.3 |
+| zp | none | 50.4 |
+| zn | none | 59.0 |
+| enable | 50 | 81.7 |
+| enable_n | 50 | 78.7 |
+
+With them, cm_loop_pm read 52.36 degrees at tt and x_loop_pm 62.96 at ff_hot
+(stability bench at the three corners on a35d398, which added them).
+
+On the whole macro, extracted flat with every wire between its blocks, the
+transfer bench's balance reads 0.057, 0.144 and 0.213 percent at tt, ss_cold
+and ff_hot (macro configuration in `.ci/run` at f202f42), within 0.002 of the
+same bench on the leaves one by one with the wire loads above.
+
+The leaves fill about 45 percent of the macro. The DAC row leaves room on its
+right, and the left column room above the bias, because the output column sets
+the height above the DACs. Stacking both DACs in the left column would save
+an estimated 12 percent of the area, with the Z- codes leaving by another
+edge, and is not done.
+
 ## Real-number model
 
 The model's DAC paths take their DC gain from a 4 uA test current injected into
