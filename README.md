@@ -295,7 +295,7 @@ These commands cover the work:
 
 | Command | What it does |
 |---|---|
-| `make layout` | Draws the three cells into `build/layout/` with Magic |
+| `make layout` | Draws the six leaves and the assembled macro, with its LEF, into `build/layout/` with Magic |
 | `make signoff` | Builds the SAR library for d_cosim and the layouts, and runs `signoff run` on every configuration in `signoff/` |
 | `make test` | Builds, runs the project's own tests (`tests/run`), then the sign-off |
 | `make plots` | Redraws the layout pictures and the datasheet's plots in `doc/` |
