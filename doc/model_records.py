@@ -32,6 +32,8 @@ def run_of(folder, name):
 
 def netlist_words(netlists):
     extracted, schematic = (part.split(" ", 1)[1] for part in netlists.split("; "))
+    if schematic == "none":
+        return f"the extracted {extracted}"
     return f"the extracted {extracted} and the schematic {schematic}"
 
 

@@ -1,7 +1,7 @@
 # Output currents over one cycle
 #
-# Generates doc/cycle.png from doc/plots/cycle.sp at tt, with follower, x_buffer
-# and z_mirror extracted into build/extracted/. Run by `make plots`.
+# Generates doc/cycle.png from doc/plots/cycle.sp at tt, with the six leaves
+# extracted into build/extracted/. Run by `make plots`.
 import subprocess
 import sys
 from pathlib import Path
@@ -16,7 +16,7 @@ from plotting import run_name
 DECK = Path("doc/plots/cycle.sp").resolve()
 RUN = Path("build/plots/cycle")
 PNG = Path("doc/cycle.png")
-DRAWN = ["follower", "x_buffer", "z_mirror"]
+DRAWN = ["bias", "follower", "x_buffer", "z_mirror", "cm_loop", "trim_dac"]
 
 
 def read(path):

@@ -1,7 +1,7 @@
 # Current transfer against frequency
 #
 # Generates doc/transfer.png from doc/plots/transfer_ac.sp at tt, ss_cold and
-# ff_hot, with follower, x_buffer and z_mirror extracted into build/extracted/.
+# ff_hot, with the six leaves extracted into build/extracted/.
 # Run by `make plots`.
 import re
 import subprocess
@@ -19,7 +19,7 @@ PLOTS = Path("doc/plots").resolve()
 DECK = PLOTS / "transfer_ac.sp"
 RUN = Path("build/plots/transfer")
 PNG = Path("doc/transfer.png")
-DRAWN = ["follower", "x_buffer", "z_mirror"]
+DRAWN = ["bias", "follower", "x_buffer", "z_mirror", "cm_loop", "trim_dac"]
 CORNERS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ff_hot": "tab:orange"}
 
 

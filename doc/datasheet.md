@@ -382,13 +382,13 @@ Figures from `.ci/run on a clean clone of f202f42, with the locked limits compar
 
 Records too long for a sign-off run are made on the model alone and kept in
 the Model records document, which `make linearity` and `make model-thd` write
-again. In `make linearity and make model-thd at 94e8ae3`, with parameters from
-the extracted follower, x_buffer and z_mirror and the schematic bias, cm_loop
-and trim_dac at tt, both DACs are monotonic with DNL and INL below 0.001 LSB.
-The model takes its DAC weights from the DAC alone without mismatch, so these
-show the systematic error of the weights only, and the trim rows above cover
-the spread of real parts. The model's THD at 50 kHz rises from -63.1 dB at
-10 uA peak to -51.1 dB at 125 uA peak. At 100 uA peak it rises with frequency,
+again. In `make linearity and make model-thd at d09c067`, with parameters from
+the six extracted leaves at tt, both DACs are monotonic, with DNL below 0.031
+LSB and INL below 0.025 LSB. The LSB is 125.8 nA on the floating load and
+116.9 nA at the ZN pin. The model takes its DAC weights from the DAC alone
+without mismatch, so these show the systematic error of the weights only, and
+the trim rows above cover the spread of real parts. The model's THD at 50 kHz
+rises from -63.0 dB at 10 uA peak to -51.1 dB at 125 uA peak. At 100 uA peak it rises with frequency,
 to -45.3 dB at 100 kHz (above the -46 dB that the limit sets at 50 kHz) and
 -39.4 dB at 200 kHz.
 
@@ -412,8 +412,7 @@ run that made it in its lower right corner.
 ![Output currents over one cycle](cycle.png)
 
 Output currents over one cycle at 10 kHz with 0.4 V peak at Y, at tt, simulated
-by ngspice on the extracted follower, x_buffer and z_mirror with bias, cm_loop
-and trim_dac as schematics (`doc/plots/cycle.sp`). The upper plot is the
+by ngspice on the six extracted leaves (`doc/plots/cycle.sp`). The upper plot is the
 current through the floating load. The lower plot shows the two pin currents
 with the load centre returned to VMID, since on the floating load they are
 equal by Kirchhoff's law.
@@ -431,15 +430,15 @@ capacitance at X, which does not flow through R_X.
 
 THD of the load current at 50 kHz on the floating 4 kOhm load against
 amplitude, from the model at tt (`build/model/thd.csv`). The square is the
-transistor thd bench at 0.4 V peak input and tt, on the extracted drawn cells
-and the other cells as schematics (`signoff sim`, thd bench).
+transistor thd bench at 0.4 V peak input and tt, on the six extracted leaves
+(`signoff sim`, thd bench).
 
 ![DC currents against the trim codes](codes.png)
 
 DC load current on the floating load against the X code, and DC current out of
 ZN with the load centre returned against the Z- code, with Y at VMID and the
-other code at 32, at tt. The points are the transistors (extracted drawn cells,
-other cells as schematics) and the line is the model, both from the model bench.
+other code at 32, at tt. The points are the transistors (the six extracted
+leaves) and the line is the model, both from the model bench.
 The dashed lines in the X panel are the 127 nA limit of the model agreement row.
 
 The macro and its leaves, from `build/layout` as `make layout` writes it
