@@ -27,11 +27,13 @@ proc clearspot {x1 x2 y step} {
     error "no clear point on the rail at y = $y"
 }
 
-# Read each leaf and note its outline and ports in um
+# Read each leaf and note its outline and ports in um. The leaf takes the
+# macro's name as a prefix, so it cannot clash with another cell of the chip.
 proc readleaf {cell} {
     global out leaf
     gds read $out/$cell.gds
-    load $cell
+    cellname rename $cell giant_balance_$cell
+    load giant_balance_$cell
     select top cell
     lassign [lmap v [box values] { expr {$v * 0.005} }] x1 y1 x2 y2
     dict set leaf($cell) box [list $x1 $y1 $x2 $y2]
@@ -67,9 +69,9 @@ proc put {name cell x y {flip ""}} {
     load giant_balance
     box values 0 0 0 0
     if {$flip eq "h"} {
-        getcell $cell h child lr parent [grid $x]um [grid $y]um
+        getcell giant_balance_$cell h child lr parent [grid $x]um [grid $y]um
     } else {
-        getcell $cell child ll parent [grid $x]um [grid $y]um
+        getcell giant_balance_$cell child ll parent [grid $x]um [grid $y]um
     }
     set at($name) [list $cell [grid $x] [grid $y] $flip]
 }
@@ -303,6 +305,8 @@ puts "giant_balance: X loop"
 
 # Place R_X beside the Z- mirror, its upper head just under the X channel
 set rx_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 16.2 nx 1 guard 0]
+cellname rename $rx_cell giant_balance_rx
+set rx_cell giant_balance_rx
 lassign [measure $rx_cell metal1] rx1 ry1 rx2 ry2
 load giant_balance
 set rx [expr {([right zm] + [right xb]) / 2.0}]

@@ -814,7 +814,9 @@ senses X at the resistor. Two rings, vss on a substrate tap outside and vdd on
 a well tap inside, each in metal1 and metal4, take every leaf's rails through
 metal5 straps to the ring on its side. The stacks stand on the rails where the
 leaf has no via or upper metal near, found by the script, because a via that
-partly overlaps a leaf's via is an error.
+partly overlaps a leaf's via is an error. Each leaf and R_X take the macro's
+name as a prefix inside its GDS (giant_balance_bias and so on), so they
+cannot clash with cells of the same name elsewhere in a chip.
 
 The macro's extraction, less its leaves' own, gives the wire loads between the
 blocks, which now stand in `giant_balance_core.spice` for the configurations
