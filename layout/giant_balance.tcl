@@ -469,11 +469,20 @@ foreach {name a b} [list vss $vss_in $vss_out vdd $vdd_in $vdd_out] {
 }
 set order {vdd vss vmid ibias y x zp zn trim0 trim1 trim2 trim3 trim4 trim5
     ztrim0 ztrim1 ztrim2 ztrim3 ztrim4 ztrim5 enable}
+
+# Give each pin its direction and use for the LEF
+array set kind {
+    vdd {inout power} vss {inout ground} vmid {input analog} ibias {input analog}
+    y {input analog} x {inout analog} zp {output analog} zn {output analog} enable {input signal}
+}
+foreach k {0 1 2 3 4 5} { set kind(trim$k) {input signal}; set kind(ztrim$k) {input signal} }
 foreach entry $pins {
     lassign $entry name layer x1 y1 x2 y2
     box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     label $name FreeSans 0.4um 0 0 0 c $layer
     port make [expr {[lsearch $order $name] + 1}]
+    port class [lindex $kind($name) 0]
+    port use [lindex $kind($name) 1]
 }
 
 puts "giant_balance: writing"
