@@ -86,8 +86,8 @@ pin's centre along its edge, from the lower-left corner. Each signal pin is a
 metal3 strip that ends on the edge. The supply pins are the two rings, on all
 four sides. The LEF gives every pin its direction and use (power, ground,
 analog or signal) and covers the rest of the macro with obstructions, and
-inside the GDS every leaf carries the prefix giant_balance_, so no cell name
-can clash with one of your chip.
+inside the GDS every leaf carries the prefix giant_balance_, so that no cell name
+clashes with one in your chip.
 
 | Pin | Edge | Metal | Position (um) |
 |---|---|---|---|
