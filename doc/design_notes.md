@@ -727,8 +727,9 @@ configurations and the extracted netlists of `.ci/run` at f202f42.
 
 The 20 source units of 2.5 uA sit in four rows of five, F X R X F, Z C R D E,
 E D R C Z and F X R X F, where R is the reference and the other letters are
-the six outputs. Every output and the reference share the array's centre. A
-dummy finger ends each row and a dummy cascode stands beside each. The output
+the six outputs. Every output and the reference share the array's centre.
+Each row ends in a dummy finger at both ends, with a dummy cascode beside
+each. The output
 error is at most 0.47 percent (ff_hot) against the limit of 3.
 
 ### Common-mode loop
@@ -740,9 +741,9 @@ the order A B B A A B B A, and the pair, the bias mirror and the loads each
 end in dummies.
 
 - The first drawing split each w=2 l=2 load into four w=0.5 fingers. LVS
-  merged them into w=2 and passed, but narrow fingers carry another current
-  at the same gate voltage than the w=2 units of the Z- mirror's steering
-  sink that copies cm_drive, so the loop needed more input error to set the
+  merged them into w=2 and passed, but narrow fingers carry a different
+  current at the same gate voltage from the w=2 units of the Z- mirror's
+  steering sink that copies cm_drive, so the loop needed more input error to set the
   sink current. At ss_cold with Y at VMID - 0.2 V the load midpoint settled
   15.1 mV below VMID (3.0 mV on the schematic), and startup read 999 us
   against 50. Each load unit is now one w=2 l=2 finger, as in the mirror, and
@@ -778,10 +779,9 @@ with three leaves drawn (at e16c193).
 The dummy gates keep the live edge units' poly pattern and well distance. What
 they give up is the dummy diffusion beside the edge units, whose stress effect
 the kit's models here do not carry, so it is neither simulated nor measured.
-The trim_dac_steps bench gives 0.020,
-0.028 and 0.045 LSB at tt, ss_cold and ff_hot against 0.5 (`.ci/run` at
-f202f42). The planted fault, one bit-5 unit joined to bit 4, reads 1.71 to
-1.92 LSB.
+The trim_dac_steps bench gives 0.020, 0.028 and 0.045 LSB at tt, ss_cold and
+ff_hot against 0.5 (`.ci/run` at f202f42). The planted fault, one bit-5 unit
+joined to bit 4, reads 1.71 to 1.92 LSB.
 
 - With the drawn DACs, trim_same_draw read 1.40 nA at ff_hot against 1. The
   first untrimmed reading follows the step from code 0, where the cosim's
@@ -791,11 +791,10 @@ f202f42). The planted fault, one bit-5 unit joined to bit 4, reads 1.71 to
   constant of about 0.7 us, so the reading at 0.8 us was not settled, and the
   repeat follows another code step. Deleting only the ib-to-steer capacitors
   gave 0.35 nA. Both untrimmed readings now wait 1.8 us, as the supply steps
-  do, and the row reads 0.089 nA at ff_hot in a nominal run of the trim
-  bench, and at most 0.050 nA over the 20 samples of each corner in
-  `.ci/run` at f202f42.
-  The code steps of the search itself are judged by their sign only, and
-  every trim row holds.
+  do, and the row read 0.089 nA at ff_hot in a nominal run of the trim
+  bench on the first drawn DAC, and reads at most 0.050 nA over the 20
+  samples of each corner in `.ci/run` at f202f42. The code steps of the
+  search itself are judged by their sign only, and every trim row holds.
 - Each res_high_po segment carries its own head resistance in the model, so
   the ten-segment resistor of the sink's cascode bias sets ncas about 9 mV
   above the schematic's single resistor. LVS merges series segments, so this
