@@ -170,7 +170,12 @@ The whole of `.ci/run` on that clone, with an empty HOME, all eight
 configurations and the lock compared, took 19 min 3 s on 8 cores and
 100 min 49 s of user time (`time bash .ci/run`), and every configuration ended
 SIGNOFF PASS, with all six planted faults caught. The 60 trim decks took 52.7 s
-each on average there, about half of the user time. For the two printed-only
+each on average there, about half of the user time. A second whole run on a
+clean clone of 575c8ba, which differs from f202f42 in documents, plot scripts,
+the macro's cell names and its LEF pins' direction and use, gave the same
+figures in 24 min 54 s and 120 min 40 s of user time, with the trim decks at
+58.6 s each, so the run's time varies by about a fifth from one run to the
+next on this machine. For the two printed-only
 rows the sign-off table gives the first sample, so their range is given here:
 15 to 2571 nA before trim, and 149 to 565 nA of drift. The drift was 9.1 to
 182 nA before the balance work, and the cascode-gate clamps of the X buffer
