@@ -7,19 +7,6 @@ source [file join [file dirname [info script]] shapes.tcl]
 # Draw metal2 along y or x, and a metal3 riser landing on metal2 at each y
 proc hwire {y x1 x2} { rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}] }
 proc vwire {x y1 y2} { rect metal2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2 }
-proc riser {x ys {reach {}}} {
-    set lo [tcl::mathfunc::min {*}$ys {*}$reach]
-    set hi [tcl::mathfunc::max {*}$ys {*}$reach]
-    rect metal3 [expr {$x - 0.2}] [expr {$lo - 0.2}] [expr {$x + 0.2}] [expr {$hi + 0.2}]
-    foreach y $ys { via2 $x $y }
-}
-
-# Climb from metal1 to metal3 at one point
-proc climb {x y {dir v}} {
-    via1 $x $y $dir
-    square metal2 $x $y 0.2
-    via2 $x $y
-}
 
 # Generate a device with its gate contacts on one side
 proc make {key type w l nf side} {
@@ -317,7 +304,7 @@ rect metal1 [sx SWITCH_P 1] 36.85 112.7 37.15
 set xibias [sx SWITCH_N 1]
 foreach name {SWITCH_N SWITCH_P} y {29.5 38.0} yref {29.0 37.0} {
     run $name 1 $y
-    climb $xibias $y
+    stack $xibias $y
     run $name 0 $yref
     via1 [sx $name 0] $yref
     hwire $yref [expr {$xreference - 0.3}] [expr {[sx $name 0] + 0.16}]
@@ -361,11 +348,6 @@ puts "bias: flattening and writing"
 # Flatten, label the ports and write out
 flatten bias
 load bias
-proc pin {name layer x1 y1 x2 y2 index} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    label $name FreeSans 0.4um 0 0 0 c $layer
-    port make $index
-}
 proc edgepin {name side y index} {
     global width
     set x [expr {$side eq "L" ? 0 : $width - 0.5}]
@@ -382,12 +364,6 @@ edgepin ib_dac R $track(middle,D) 8
 edgepin ib_zdac R $track(middle,E) 9
 pin enable metal3 [expr {$xenable - 0.2}] [expr {$height - 0.5}] [expr {$xenable + 0.2}] $height 10
 pin enable_n metal3 [expr {$xenable_n - 0.2}] 0 [expr {$xenable_n + 0.2}] 0.5 11
-select top cell
-puts "bias: [expr {[box width] * 0.005}] x [expr {[box height] * 0.005}] um"
-drc check
-drc catchup
-puts "bias: [drc list count total] Magic DRC errors"
-# Write the GDS first, because save renames the cell after its path.
-gds write $out/bias.gds
-save $out/bias.mag
+
+write bias
 quit -noprompt

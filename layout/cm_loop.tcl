@@ -9,14 +9,6 @@ source [file join [file dirname [info script]] shapes.tcl]
 proc hwire {layer y x1 x2 {half 0.15}} { rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}] }
 proc vwire {layer x y1 y2 {half 0.2}} { rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 }
 
-# Stack vias from metal1 up to metal3
-proc up3 {x y {dir v}} {
-    via1 $x $y $dir
-    square metal2 $x $y 0.2
-    via2 $x $y
-    square metal3 $x $y 0.2
-}
-
 # Generate a transistor and measure its diffusion
 proc mos {key type w l nf top bottom} {
     global dev
@@ -370,7 +362,7 @@ foreach x [list $xzp $xzp $xzn] y [list $yczp $ycs $ycs] x2 [list [expr {$xczp +
 
 # Take the returned-load capacitor's bottom plate down into the vss rail
 rect metal3 [expr {$xczp - 8.6}] 0.2 [expr {$xczp + 8.6}] [expr {$yczp - 7.8}]
-for {set x 1.0} {$x <= 16.6} {set x [expr {$x + 1.0}]} { up3 $x 0.5 }
+for {set x 1.0} {$x <= 16.6} {set x [expr {$x + 1.0}]} { stack $x 0.5; square metal3 $x 0.5 0.2 }
 
 puts "cm_loop: bias mirror and pair"
 
@@ -508,11 +500,6 @@ puts "cm_loop: flattening and writing"
 # Flatten, label the ports and the sense midpoint, and write out
 flatten cm_loop
 load cm_loop
-proc pin {name layer x1 y1 x2 y2 {index ""}} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    label $name FreeSans 0.3um 0 0 0 c $layer
-    if {$index ne ""} { port make $index }
-}
 pin vdd metal1 0 [expr {$height - 1.0}] 1.0 $height 1
 pin vss metal1 0 0 1.0 1.0 2
 pin vmid metal3 [expr {$xvmid - 0.2}] 0 [expr {$xvmid + 0.2}] 0.5 3
@@ -524,19 +511,5 @@ pin enable metal3 [expr {$xenable - 0.2}] [expr {$height - 0.5}] [expr {$xenable
 pin enable_n metal3 [expr {$xenable_n - 0.2}] [expr {$height - 0.5}] [expr {$xenable_n + 0.2}] $height 9
 pin mid metal2 [expr {$xr - 1.5}] [expr {$ymid - 0.15}] [expr {$xr - 0.8}] [expr {$ymid + 0.15}]
 
-select top cell
-lassign [box values] x1 y1 x2 y2
-puts [format "cm_loop: %.2f x %.2f um" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
-
-# Write the GDS before saving, because saving into another folder renames the cell to its path
-gds write $out/cm_loop.gds
-save $out/cm_loop.mag
-
-# Count the errors under Magic's full rules, only once the GDS is written
-# A full check run before the write left the rpm implant out of the GDS, and the sense
-# segments then extracted as generic poly resistors.
-drc style drc(full)
-drc check
-drc catchup
-puts "cm_loop: [drc list count total] Magic DRC errors"
+write cm_loop
 quit -noprompt

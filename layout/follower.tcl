@@ -9,14 +9,6 @@ source [file join [file dirname [info script]] shapes.tcl]
 # Draw a horizontal metal2 line through y
 proc hline {y x1 x2} { rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}] }
 
-# Draw a metal3 column landing on metal2 at each y, optionally run on to reach
-proc column {x ys {reach {}}} {
-    set lo [tcl::mathfunc::min {*}$ys {*}$reach]
-    set hi [tcl::mathfunc::max {*}$ys {*}$reach]
-    rect metal3 [expr {$x - 0.2}] [expr {$lo - 0.2}] [expr {$x + 0.2}] [expr {$hi + 0.2}]
-    foreach y $ys { via2 $x $y }
-}
-
 # Step a column down onto a metal1 gate bar
 proc land {x y} {
     via1 $x $y h
@@ -384,23 +376,23 @@ foreach t $live {
 bus [expr {$yN4 + 0.5}] [strips [units N4S e] {0 2}] [list $col(ntail)]
 
 # Join the rows through the columns
-column $col(fold_a) [list [expr {$yP1 + 2.7}] [expr {$yP2 + 2.7}] [expr {$yN1 + 0.7}]]
-column $col(fold_b) [list [expr {$yP1 - 2.7}] [expr {$yP2 - 2.7}] [expr {$yN1 - 0.7}]]
-column $col(sink_a) [list [expr {$yP3 + 0.7}] [expr {$yN2 + 0.22}] [expr {$yN3 + 0.7}]]
-column $col(sink_b) [list [expr {$yP3 - 0.7}] [expr {$yN2 - 0.22}] [expr {$yN3 - 0.7}]]
-column $col(mirror) [list [expr {$yP2 + 1.0}] [expr {$yN2 + 0.66}] $ybarn3]
+riser $col(fold_a) [list [expr {$yP1 + 2.7}] [expr {$yP2 + 2.7}] [expr {$yN1 + 0.7}]]
+riser $col(fold_b) [list [expr {$yP1 - 2.7}] [expr {$yP2 - 2.7}] [expr {$yN1 - 0.7}]]
+riser $col(sink_a) [list [expr {$yP3 + 0.7}] [expr {$yN2 + 0.22}] [expr {$yN3 + 0.7}]]
+riser $col(sink_b) [list [expr {$yP3 - 0.7}] [expr {$yN2 - 0.22}] [expr {$yN3 - 0.7}]]
+riser $col(mirror) [list [expr {$yP2 + 1.0}] [expr {$yN2 + 0.66}] $ybarn3]
 land $col(mirror) $ybarn3
-column $col(drive) [list [expr {$yP2 - 1.0}] [expr {$yN2 - 0.66}]] 0.2
-column $col(x_sense) [list $xsensey $nxsensey]
-column $col(y) [list $yy $nyy]
-column $col(ptail) [list [expr {$yP1 + 1.6}] $yP3]
-column $col(fold_n_bias) [list [expr {$yP1 + 0.45}] $ybarn2 $ybarb]
+riser $col(drive) [list [expr {$yP2 - 1.0}] [expr {$yN2 - 0.66}]] 0.2
+riser $col(x_sense) [list $xsensey $nxsensey]
+riser $col(y) [list $yy $nyy]
+riser $col(ptail) [list [expr {$yP1 + 1.6}] $yP3]
+riser $col(fold_n_bias) [list [expr {$yP1 + 0.45}] $ybarn2 $ybarb]
 land $col(fold_n_bias) $ybarn2
 land $col(fold_n_bias) $ybarb
-column $col(fold_p_bias) [list $ybar2 [expr {$yN4 + 0.25}]]
-column $col(switch_n) [list [expr {$yP3 + 2.2}] $ybars]
+riser $col(fold_p_bias) [list $ybar2 [expr {$yN4 + 0.25}]]
+riser $col(switch_n) [list [expr {$yP3 + 2.2}] $ybars]
 land $col(switch_n) $ybars
-column $col(ntail) [list $yN1 [expr {$yN4 + 0.5}]]
+riser $col(ntail) [list $yN1 [expr {$yN4 + 0.5}]]
 
 # Join the resistor segments in series, alternately at the bottom and the top
 set ctop [expr {$yres + 16.8}]
@@ -504,11 +496,6 @@ switchgate $t $yenable
 # Flatten and label the ports in the order of the subcircuit
 flatten follower
 load follower
-proc pin {name layer x1 y1 x2 y2 index} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    label $name FreeSans 0.1um 0 0 0 c $layer
-    port make $index
-}
 pin vdd metal1 [expr {$vddleft + 1.0}] $yT0 [expr {$vddleft + 2.0}] $ytop 1
 pin vss metal1 [expr {$nleft + 1.0}] $yT9 [expr {$nleft + 2.0}] [expr {$yT9 + $strip}] 2
 pin y metal2 [expr {$farright - 0.5}] [expr {$yy - 0.15}] $farright [expr {$yy + 0.15}] 3
@@ -518,10 +505,5 @@ pin ib metal2 0 [expr {$ybar1 - 0.15}] 0.5 [expr {$ybar1 + 0.15}] 6
 pin enable metal2 0 [expr {$yenable - 0.15}] 0.5 [expr {$yenable + 0.15}] 7
 pin enable_n metal2 0 [expr {$yenable_n - 0.15}] 0.5 [expr {$yenable_n + 0.15}] 8
 
-# Write the GDS before the .mag, because saving under a path renames the cell
-select top cell
-puts [format "follower: %.2f x %.2f um" [expr {[box width] * 0.005}] [expr {[box height] * 0.005}]]
-gds write $out/follower.gds
-save $out/follower.mag
-puts "follower: wrote $out/follower.gds and $out/follower.mag"
+write follower
 quit -noprompt

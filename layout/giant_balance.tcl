@@ -77,7 +77,7 @@ proc put {name cell x y {flip ""}} {
 }
 
 # Port of a placed leaf: x, y, layer and the side it leaves by
-proc pin {name port} {
+proc terminal {name port} {
     global leaf at
     lassign $at($name) cell x0 y0 flip
     lassign [dict get $leaf($cell) box] bx1 by1 bx2 by2
@@ -106,8 +106,8 @@ proc spots {name port} {
     return [list [expr {$x0 + $s1 - $bx1}] [expr {$x0 + $s2 - $bx1}]]
 }
 
-proc px {name port} { return [lindex [pin $name $port] 0] }
-proc py {name port} { return [lindex [pin $name $port] 1] }
+proc px {name port} { return [lindex [terminal $name $port] 0] }
+proc py {name port} { return [lindex [terminal $name $port] 1] }
 
 # Outline of a placed leaf
 proc left {name} { global at; return [lindex $at($name) 1] }
@@ -156,7 +156,7 @@ proc path {points {half 0.25}} {
 # Bring a port up to metal4 where it lies, or for a side port on metal2,
 # out along metal2 to x first
 proc reach {name port {x ""}} {
-    lassign [pin $name $port] px py layer side
+    lassign [terminal $name $port] px py layer side
     if {$x ne ""} {
         hline $layer $py $px $x 0.15
         set px $x
@@ -414,6 +414,22 @@ edge ibias $x1 [over bi 0]
 
 puts "giant_balance: enable"
 
+# Run a power-down control along spine track k to every leaf but the bias,
+# through the given channel tracks, joining the points already on the track
+proc fanout {net k ys over_k lane_k middle_k under_k} {
+    set x [spine $k]
+    foreach name {fo xb zm} { lappend ys [lindex [reach $name $net $x] 1] }
+    lassign [reach cm $net] x1 y1
+    path [list $x1 $y1 $x1 [over cm $over_k] $x [over cm $over_k]]
+    lift $x [over cm $over_k] metal3 metal4
+    lassign [reach xdac $net [lane $lane_k]] x1 y1
+    lassign [reach zdac $net [middle $middle_k]] x2 y2
+    path [list $x1 $y1 $x1 [under $under_k] $x2 [under $under_k] $x2 $y2]
+    lift $x [under $under_k] metal3 metal4
+    lappend ys [over cm $over_k] [under $under_k]
+    bus $x $ys
+}
+
 # enable, from its pin to the bias and along the spine to every leaf
 set ten [over bi 1]
 lassign [reach bi enable] x1 y1
@@ -421,42 +437,14 @@ path [list $x1 $y1 $x1 $ten [spine 1] $ten]
 lift $x1 $ten metal3 metal4
 edge enable $x1 $ten
 lift [spine 1] $ten metal3 metal4
-set ys {}
-foreach name {fo xb zm} {
-    lassign [reach $name enable [spine 1]] x y
-    lappend ys $y
-}
-lassign [reach cm enable] x2 y2
-path [list $x2 $y2 $x2 [over cm 3] [spine 1] [over cm 3]]
-lappend ys [over cm 3] $ten
-lift [spine 1] [over cm 3] metal3 metal4
-lassign [reach xdac enable [lane 3]] x1 y1
-lassign [reach zdac enable [middle 1]] x2 y2
-path [list $x1 $y1 $x1 [under 4] $x2 [under 4] $x2 $y2]
-lift [spine 1] [under 4] metal3 metal4
-lappend ys [under 4]
-bus [spine 1] $ys
+fanout enable 1 [list $ten] 3 3 1 4
 
 # enable_n, from the bias along the spine to every leaf
 set tenn [expr {[bottom bi] - 1.5}]
 lassign [reach bi enable_n] x1 y1
 path [list $x1 $y1 $x1 $tenn [spine 0] $tenn]
 lift [spine 0] $tenn metal3 metal4
-set ys [list $tenn]
-foreach name {fo xb zm} {
-    lassign [reach $name enable_n [spine 0]] x y
-    lappend ys $y
-}
-lassign [reach cm enable_n] x2 y2
-path [list $x2 $y2 $x2 [over cm 4] [spine 0] [over cm 4]]
-lappend ys [over cm 4]
-lift [spine 0] [over cm 4] metal3 metal4
-lassign [reach xdac enable_n [lane 4]] x1 y1
-lassign [reach zdac enable_n [middle 2]] x2 y2
-path [list $x1 $y1 $x1 [under 5] $x2 [under 5] $x2 $y2]
-lift [spine 0] [under 5] metal3 metal4
-lappend ys [under 5]
-bus [spine 0] $ys
+fanout enable_n 0 [list $tenn] 4 4 2 5
 
 puts "giant_balance: pins"
 
@@ -477,10 +465,8 @@ array set kind {
 }
 foreach k {0 1 2 3 4 5} { set kind(trim$k) {input signal}; set kind(ztrim$k) {input signal} }
 foreach entry $pins {
-    lassign $entry name layer x1 y1 x2 y2
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    label $name FreeSans 0.4um 0 0 0 c $layer
-    port make [expr {[lsearch $order $name] + 1}]
+    set name [lindex $entry 0]
+    pin {*}$entry [expr {[lsearch $order $name] + 1}]
     port class [lindex $kind($name) 0]
     port use [lindex $kind($name) 1]
 }

@@ -54,3 +54,42 @@ proc measure {cell layer} {
     select clear
     return [lmap v $bb { expr {$v * 0.005} }]
 }
+
+# Stack via1 and via2 with a metal2 landing
+proc stack {x y {dir v}} {
+    via1 $x $y $dir
+    square metal2 $x $y 0.2
+    via2 $x $y
+}
+
+# Draw a metal3 column landing on metal2 at each y, optionally run on to reach
+proc riser {x ys {reach {}}} {
+    set lo [tcl::mathfunc::min {*}$ys {*}$reach]
+    set hi [tcl::mathfunc::max {*}$ys {*}$reach]
+    rect metal3 [expr {$x - 0.2}] [expr {$lo - 0.2}] [expr {$x + 0.2}] [expr {$hi + 0.2}]
+    foreach y $ys { via2 $x $y }
+}
+
+# Label a pin in the top cell, a port when it has an index
+proc pin {name layer x1 y1 x2 y2 {index ""}} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    label $name FreeSans 0.4um 0 0 0 c $layer
+    if {$index ne ""} { port make $index }
+}
+
+# Write the flattened cell, then count its errors under the full rules. The GDS
+# goes before the .mag, because saving under a path renames the cell, and the
+# full check after both, because run before them it dropped the resistor
+# marker layers from the GDS.
+proc write {cell} {
+    global out
+    select top cell
+    puts [format "%s: %.2f x %.2f um" $cell [expr {[box width] * 0.005}] [expr {[box height] * 0.005}]]
+    gds write $out/$cell.gds
+    save $out/$cell.mag
+    drc euclidean on
+    drc style drc(full)
+    drc check
+    drc catchup
+    puts "$cell: [drc list count total] Magic DRC errors"
+}

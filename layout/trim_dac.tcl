@@ -4,6 +4,7 @@ set out build/layout
 file mkdir $out
 
 source [file join [file dirname [info script]] shapes.tcl]
+source [file join [file dirname [info script]] devices.tcl]
 
 # Unit array, top row first: 0 to 5 are the bits, c the sink reference copies, . a notch
 # Every bit is point-symmetric about bit 0, and no row holds more than four nets.
@@ -22,44 +23,6 @@ set map {
 }
 set pitch_x 9.0
 set pitch_y 3.6
-
-# Generate a device cell and measure its diffusion and gate contacts
-proc mos {key type w l nf top bottom} {
-    global dev
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf m 1 \
-        guard 0 full_metal 1 topc $top botc $bottom]
-    set diff [measure $cell [expr {[string match p* $type] ? "pdiff" : "ndiff"}]]
-    lassign [measure $cell polycont] pl pb pr pt
-    set dev($key) [dict create cell $cell l $l w $w nf $nf diff $diff pad [expr {($pb + $pt) / 2.0}]]
-}
-
-proc width {key} {
-    global dev
-    lassign [dict get $dev($key) diff] left bottom right top
-    return [expr {$right - $left}]
-}
-
-proc get {name field} { global inst; return [dict get $inst($name) $field] }
-proc strip {name k} { return [lindex [get $name strips] $k] }
-
-# Place a device by the lower left corner of its diffusion, with a net for each strip
-proc put {name key x y {nets {}}} {
-    global dev inst
-    set d $dev($key)
-    lassign [dict get $d diff] left bottom right top
-    set ox [grid [expr {$x - $left}]]
-    set oy [grid [expr {$y - $bottom}]]
-    box values 0 0 0 0
-    getcell [dict get $d cell] child 0 0 parent ${ox}um ${oy}um
-    set pitch [expr {[dict get $d l] + 0.29}]
-    set strips {}
-    for {set k 0} {$k <= [dict get $d nf]} {incr k} {
-        lappend strips [expr {$ox + $left + 0.145 + $k * $pitch}]
-    }
-    set inst($name) [dict merge $d [dict create strips $strips nets $nets \
-        left [expr {$ox + $left}] right [expr {$ox + $right}] \
-        db [expr {$oy + $bottom}] dt [expr {$oy + $top}] pady [expr {$oy + [dict get $d pad]}]]]
-}
 
 # Draw a dummy unit as the unit's gate stripe over field, its contact strapped to the tap above
 # The dummies are gates only, because every extracted transistor is simulated with its own
@@ -81,17 +44,6 @@ proc dummy {x y ytap} {
 # Finger centre k of a placed device
 proc finger {name k} { return [expr {([strip $name $k] + [strip $name [expr {$k + 1}]]) / 2.0}] }
 
-# Strips of one net over one or more devices
-proc pick {names net} {
-    set xs {}
-    foreach name $names {
-        foreach x [get $name strips] n [get $name nets] {
-            if {$n eq $net} { lappend xs $x }
-        }
-    }
-    return $xs
-}
-
 # Run a strip in metal1 out of its diffusion to y
 proc extend {name k y} {
     set x [strip $name $k]
@@ -107,13 +59,6 @@ proc bar {name f1 f2} {
     set y [get $name pady]
     rect metal1 [expr {[strip $name $f1] + 0.165}] [expr {$y - 0.115}] \
         [expr {[strip $name [expr {$f2 + 1}]] - 0.165}] [expr {$y + 0.115}]
-}
-
-# Stack via1 and via2 with a metal2 landing
-proc stack {x y {dir v}} {
-    via1 $x $y $dir
-    square metal2 $x $y 0.2
-    via2 $x $y
 }
 
 # Land a via2 on a metal2 square
@@ -205,7 +150,7 @@ foreach {name key nets gap} {
     CAS1 cas1 {steer_b1 tail_b1} 0.66
     CAS0 cas0 {steer_b0 tail_b0} 0
 } {
-    put $name $key $x [expr {$ycas - [dict get $dev($key) w]}] $nets
+    put $name $key $x [expr {$ycas - [dict get $dev($key) w]}] $nets left
     set x [expr {$x + [width $key] + $gap}]
     if {$gap > 1} { lappend xwelltaps [expr {$x - $gap / 2.0}] [expr {[get $name db] - 0.3}] }
 }
@@ -266,7 +211,7 @@ for {set j 0} {$j <= $rows + 1} {incr j} {
             continue
         }
         set net [expr {$ch eq "c" ? "copy_tail" : "tail_b$ch"}]
-        put $name unit [slot_x $i] $y [list vdd $net]
+        put $name unit [slot_x $i] $y [list vdd $net] left
         extend $name 0 [expr {$y - 0.6}]
         if {$net ni $rownets($j)} { lappend rownets($j) $net }
         lappend drains($j,$net) [strip $name 1]
@@ -321,8 +266,8 @@ set bridge(4) [expr {$bridge(3) - 6.0}]
 set bridge(5) [expr {($bridge(3) + $bridge(2)) / 2.0}]
 foreach k {4 3 5 2 1 0} {
     set b $bridge($k)
-    put SWX$k swx$k [expr {$b - 1.895}] $ysw [list x steer_b$k]
-    put SWD$k swd$k [expr {$b + 0.965}] $ysw [list steer_b$k vss]
+    put SWX$k swx$k [expr {$b - 1.895}] $ysw [list x steer_b$k] left
+    put SWD$k swd$k [expr {$b + 0.965}] $ysw [list steer_b$k vss] left
     set top [get SWX$k dt]
     set yb [expr {$top + 0.45}]
     extend SWX$k 1 [expr {$yb + 0.15}]
@@ -339,8 +284,8 @@ foreach k {4 3 5 2 1 0} {
     # Driver: trim in on the right column, on_b out on the left
     set xon [finger SWX$k 0]
     set xtrim [finger SWD$k 0]
-    put DP$k drvp [expr {$xtrim - [width drvp] / 2.0}] $ydp [list on_b$k vdd]
-    put DN$k drvn [expr {$xtrim - [width drvn] / 2.0}] $ydn [list on_b$k vss]
+    put DP$k drvp $xtrim $ydp [list on_b$k vdd]
+    put DN$k drvn $xtrim $ydn [list on_b$k vss]
     extend DP$k 1 19.7
     extend DN$k 1 0.5
     foreach d [list DP$k DN$k] {
@@ -380,23 +325,18 @@ puts "trim_dac: sink"
 # Sink sources S S R S S, cascodes beside them, on one bar each
 set ysink 17.6
 set x 4.5
-foreach {name key nets} {
-    SNKL sink {vss sink_tail vss}
-    SREF sref {vss sref_tail}
-    SNKR sink {vss sink_tail vss}
+foreach {name key nets space} {
+    SNKL sink {vss sink_tail vss} 0
+    SREF sref {vss sref_tail} 0
+    SNKR sink {vss sink_tail vss} 0
+    CSNKL sinkcas {x sink_tail x} 0.7
+    CSREF srefcas {ngate sref_tail} 0
+    CSNKR sinkcas {x sink_tail x} 0
 } {
-    put $name $key $x [expr {$ysink - [dict get $dev($key) w]}] $nets
+    set x [expr {$x + $space}]
+    put $name $key $x [expr {$ysink - [dict get $dev($key) w]}] $nets left
     set x [expr {$x + [width $key] + 1.0}]
     foreach k [lsearch -all [get $name nets] vss] { extend $name $k 0.5 }
-}
-set x [expr {$x + 0.7}]
-foreach {name key nets} {
-    CSNKL sinkcas {x sink_tail x}
-    CSREF srefcas {ngate sref_tail}
-    CSNKR sinkcas {x sink_tail x}
-} {
-    put $name $key $x [expr {$ysink - [dict get $dev($key) w]}] $nets
-    set x [expr {$x + [width $key] + 1.0}]
 }
 set yngate [get SREF pady]
 rect metal1 [expr {[strip SNKL 0] + 0.165}] [expr {$yngate - 0.115}] [expr {[strip SNKR 2] + 0.5}] [expr {$yngate + 0.115}]
@@ -439,9 +379,9 @@ puts "trim_dac: reference"
 
 # Reference source under the rail, cascode below it on the same strip pitch
 set xref 1.5
-put REFS refsource $xref [expr {$yrail - 0.72 - 23}] {vdd ref_tail vdd ref_tail vdd}
+put REFS refsource $xref [expr {$yrail - 0.72 - 23}] {vdd ref_tail vdd ref_tail vdd} left
 set yrefc [expr {[get REFS db] - 1.6}]
-put REFC refcascode [expr {$xref + 8.29}] [expr {$yrefc - 26}] {ref_tail pgate ref_tail pgate}
+put REFC refcascode [expr {$xref + 8.29}] [expr {$yrefc - 26}] {ref_tail pgate ref_tail pgate} left
 bar REFS 0 3
 bar REFC 0 2
 
@@ -484,8 +424,8 @@ puts "trim_dac: power-down switches and resistors"
 
 # Pull ib and pgate up to vdd beside the reference cascode, enable on metal3 between the gates
 set yoff [expr {[get REFC db] + 4.0}]
-put OFFIB offp 2.5 $yoff {vdd ib}
-put OFFPG offp 2.5 [expr {$yoff + 3.5}] {vdd pgate}
+put OFFIB offp 2.5 $yoff {vdd ib} left
+put OFFPG offp 2.5 [expr {$yoff + 3.5}] {vdd pgate} left
 foreach name {OFFIB OFFPG} {
     rect metal1 0.3 [expr {[get $name db] + 0.2}] [expr {[strip $name 0] + 0.115}] [expr {[get $name db] + 0.5}]
 }
@@ -543,7 +483,7 @@ via1 $xng $yngate h
 rect metal1 $xng [expr {$yngate - 0.115}] [expr {[strip SNKL 0] + 0.3}] [expr {$yngate + 0.115}]
 
 # Pull ngate down beside the sink
-put OFFNG offn 1.0 8.0 {ngate vss}
+put OFFNG offn 1.0 8.0 {ngate vss} left
 extend OFFNG 1 0.5
 set y [expr {[get OFFNG db] + 0.5}]
 via1 [strip OFFNG 0] $y
@@ -592,11 +532,6 @@ puts "trim_dac: flattening and writing"
 
 flatten trim_dac
 load trim_dac
-proc pin {name layer x1 y1 x2 y2 index} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    label $name FreeSans 0.1um 0 0 0 c $layer
-    port make $index
-}
 pin vdd metal1 0 $yrail 1.0 $height 1
 pin vss metal1 0 0 1.0 1.0 2
 pin x metal3 [expr {$xx - 0.2}] 0 [expr {$xx + 0.2}] 0.5 3
@@ -608,18 +543,5 @@ pin ib metal2 0 [expr {$yib - 0.15}] 0.5 [expr {$yib + 0.15}] 10
 pin enable metal2 0 [expr {[get OFFPG pady] - 0.15}] 0.5 [expr {[get OFFPG pady] + 0.15}] 11
 pin enable_n metal2 0 [expr {$yenable_n - 0.15}] 0.5 [expr {$yenable_n + 0.15}] 12
 
-select top cell
-lassign [box values] x1 y1 x2 y2
-puts [format "trim_dac: %.2f x %.2f um" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
-
-# Write the GDS before the .mag, because saving under a path renames the cell
-gds write $out/trim_dac.gds
-save $out/trim_dac.mag
-
-# Count DRC errors after writing, because the full rule set loads a CIF style of its own
-drc euclidean on
-drc style drc(full)
-drc check
-drc catchup
-puts "trim_dac: [drc list count total] Magic DRC errors"
+write trim_dac
 quit -noprompt

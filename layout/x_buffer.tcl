@@ -10,51 +10,13 @@ set clamp_width 4
 set clamp_length 0.5
 
 source [file join [file dirname [info script]] shapes.tcl]
+source [file join [file dirname [info script]] devices.tcl]
 
 # Metal1 runs 0.03 um past the via along a strip (v) or a gate pad (h) to meet via.5a
 proc via1 {x y {dir v}} {
     if {$dir eq "v"} { set hx 0.13; set hy 0.16 } else { set hx 0.16; set hy 0.13 }
     rect metal1 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
     square via1 $x $y 0.13
-}
-
-# Generate a device cell and measure its diffusion
-proc mos {key type w l nf top bottom} {
-    global dev
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf m 1 \
-        guard 0 full_metal 1 topc $top botc $bottom]
-    set pmos [string match p* $type]
-    set diff [measure $cell [expr {$pmos ? "pdiff" : "ndiff"}]]
-    set dev($key) [dict create cell $cell l $l nf $nf top $top bottom $bottom \
-        gap [expr {$pmos ? 0.32 : 0.275}] diff $diff]
-}
-
-proc width {key} {
-    global dev
-    lassign [dict get $dev($key) diff] left bottom right top
-    return [expr {$right - $left}]
-}
-
-proc get {name field} { global inst; return [dict get $inst($name) $field] }
-proc strip {name k} { return [lindex [get $name strips] $k] }
-
-# Place a device with its diffusion centred on x and its bottom edge on y
-proc put {name key x y nets} {
-    global dev inst
-    set d $dev($key)
-    lassign [dict get $d diff] left bottom right top
-    set ox [grid [expr {$x - ($left + $right) / 2.0}]]
-    set oy [grid [expr {$y - $bottom}]]
-    box values 0 0 0 0
-    getcell [dict get $d cell] child 0 0 parent ${ox}um ${oy}um
-    set pitch [expr {[dict get $d l] + 0.29}]
-    set strips {}
-    for {set k 0} {$k <= [dict get $d nf]} {incr k} {
-        lappend strips [expr {$ox + $left + 0.145 + $k * $pitch}]
-    }
-    set inst($name) [dict merge $d [dict create strips $strips nets $nets \
-        db [expr {$oy + $bottom}] dt [expr {$oy + $top}] \
-        left [expr {$ox + $left}] right [expr {$ox + $right}]]]
 }
 
 # Place devices left to right, centred on the core
@@ -68,17 +30,6 @@ proc devrow {items y gap} {
         put $name $key [expr {$x + $w / 2.0}] $y $nets
         set x [expr {$x + $w + $gap}]
     }
-}
-
-# Strips of one net over one or more devices
-proc pick {names net} {
-    set xs {}
-    foreach name $names {
-        foreach x [get $name strips] n [get $name nets] {
-            if {$n eq $net} { lappend xs $x }
-        }
-    }
-    return $xs
 }
 
 # Metal1 line of the gate contacts on one side
@@ -821,11 +772,6 @@ foreach key [array names hook] {
 # Flatten and label the ports
 flatten x_buffer
 load x_buffer
-proc pin {name layer x1 y1 x2 y2 index} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    label $name FreeSans 0.4um 0 0 0 c $layer
-    port make $index
-}
 proc columnpin {name side y1 y2 index} {
     global columnx
     set x $columnx($name,$side)
@@ -842,12 +788,5 @@ columnpin ib L [expr {$ytop - 0.8}] [expr {$ytop + 0.2}] 8
 pin enable metal2 $xleft [expr {$yenable - 0.15}] [expr {$xleft + 0.5}] [expr {$yenable + 0.15}] 9
 pin enable_n metal2 $xleft [expr {$yenable_n - 0.15}] [expr {$xleft + 0.5}] [expr {$yenable_n + 0.15}] 10
 
-select top cell
-lassign [box values] x1 y1 x2 y2
-puts "x_buffer: [expr {($x2 - $x1) * 0.005}] um x [expr {($y2 - $y1) * 0.005}] um"
-
-# Write the GDS before saving, because saving into another folder renames the cell to its path
-puts "x_buffer: writing $out/x_buffer.gds and $out/x_buffer.mag"
-gds write $out/x_buffer.gds
-save $out/x_buffer.mag
+write x_buffer
 quit -noprompt

@@ -5,13 +5,6 @@ set xc 67.5
 
 source [file join [file dirname [info script]] shapes.tcl]
 
-# Stack vias from metal1 to metal3
-proc stack {x y {dir v}} {
-    via1 $x $y $dir
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    via2 $x $y
-}
-
 proc track {y x1 x2} { rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}] }
 proc column {x y1 y2} { rect metal3 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}] }
 
@@ -588,11 +581,6 @@ puts "z_mirror: flattening and writing"
 # Flatten, label the ports and write out
 flatten z_mirror
 load z_mirror
-proc pin {name layer x1 y1 x2 y2 index} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    label $name c $layer
-    port make $index
-}
 pin vdd metal1 0 $yrail 1.0 [expr {$yrail + 1.0}] 1
 pin vss metal1 0 0 1.0 1.0 2
 pin feed_p metal2 0 9.35 0.5 9.65 3
@@ -602,9 +590,6 @@ pin cm_gate metal3 91.8 0 92.2 0.5 6
 pin ib metal2 0 35.3 0.5 35.6 7
 pin enable metal2 0 [expr {$yenable - 0.15}] 0.5 [expr {$yenable + 0.15}] 8
 pin enable_n metal2 0 [expr {$yenable_n - 0.15}] 0.5 [expr {$yenable_n + 0.15}] 9
-select top cell
-puts "z_mirror: [expr {[box width] * 0.005}] x [expr {[box height] * 0.005}] um"
-# Write the GDS first, because save renames the cell after its path.
-gds write $out/z_mirror.gds
-save $out/z_mirror.mag
+
+write z_mirror
 quit -noprompt
