@@ -69,7 +69,7 @@ to `build/layout/`. The sign-off extracts the leaves (capacitance only) and
 simulates them in every bench, and extracts the whole macro flat for its own
 configuration.
 
-The sizes are the outlines as `make layout` prints them.
+The sizes are the outlines as `make layout` prints them (at f202f42, and unchanged since).
 
 | Cell | Size (um) |
 |---|---|

@@ -77,7 +77,9 @@ A drawn DAC is extracted flat, one transistor a finger, so the m= lines above
 no longer help. Every 1.8 V device of the kit is a subcircuit with 4200 to
 5400 lines of model bins, so a deck's reading time follows its transistor
 count, while resistors and MIM capacitors cost little. Measured with own
-operating-point decks of the whole macro at tt, flattened by hand:
+operating-point decks of the whole macro at tt, flattened by hand, on the
+tree before ca4ed3e (follower, x_buffer and z_mirror extracted, the other
+leaves as schematics):
 
 | DAC netlist | Devices a DAC | Deck read and op |
 |---|---|---|
@@ -102,8 +104,10 @@ about 95 core-minutes, so it was redesigned before drawing:
   cascodes.
 - With the schematic DACs, dac_rout gives at least 32.0 MOhm (ff_hot) against
   about 25 before, and the LSB is 128.0, 124.2 and 129.9 nA at tt, ss_cold
-  and ff_hot, with i_zero 64 nA (the dac_rout bench on the schematic DAC).
-  `signoff sim` of the trim and model benches at tt met every row, with a
+  and ff_hot, with i_zero 64 nA (the dac_rout bench on the schematic DAC, on
+  the tree committed as ca4ed3e). `signoff sim` of the trim and model benches
+  at tt on that tree, with follower, x_buffer and z_mirror extracted and the
+  other leaves as schematics, met every row, with a
   trimmed DC of at most 127.4 nA over 20 samples, an X LSB of 125.5 nA and a
   model agreement of 0.03 nA; the printed trimmed drift was 249 to 428 nA.
 
@@ -729,8 +733,8 @@ The 20 source units of 2.5 uA sit in four rows of five, F X R X F, Z C R D E,
 E D R C Z and F X R X F, where R is the reference and the other letters are
 the six outputs. Every output and the reference share the array's centre.
 Each row ends in a dummy finger at both ends, with a dummy cascode beside
-each. The output
-error is at most 0.47 percent (ff_hot) against the limit of 3.
+each. The output error is at most 0.47 percent (ff_hot) against the limit
+of 3 (extracted bias alone, `.ci/run` at f202f42).
 
 ### Common-mode loop
 
@@ -745,13 +749,17 @@ end in dummies.
   current at the same gate voltage from the w=2 units of the Z- mirror's
   steering sink that copies cm_drive, so the loop needed more input error to set the
   sink current. At ss_cold with Y at VMID - 0.2 V the load midpoint settled
-  15.1 mV below VMID (3.0 mV on the schematic), and startup read 999 us
-  against 50. Each load unit is now one w=2 l=2 finger, as in the mirror, and
-  the offset is back to 3.0 mV (startup bench at ss_cold).
-- cm_loop_pm fell from 53.9 degrees on the schematic to 52.4 on the drawn
-  cell (tt, the worst corner). It meets 50 with little margin. Bypass
-  capacitors enlarged to 6 x 6 um gave 57.0 degrees at tt in a trial run,
-  and are not drawn.
+  15.1 mV below VMID, against 3.0 mV with the cm_loop schematic in place of
+  its extraction, and startup read 999 us against 50 (startup deck at
+  ss_cold on d8c5d6a, the other five leaves extracted). Each load unit is now
+  one w=2 l=2 finger, as in the mirror, the offset is back to 3.0 mV
+  (startup bench at ss_cold on 773c3a0), and startup settles in 8.8 us at
+  ss_cold on the six extracted leaves (`.ci/run` at f202f42).
+- cm_loop_pm fell from 53.9 degrees with the cm_loop schematic (`.ci/run` at
+  e16c193) to 52.4 on the six extracted leaves (`.ci/run` at f202f42), both
+  at tt, the worst corner. It meets 50 with little margin. Bypass capacitors
+  enlarged to 6 x 6 um gave 57.0 degrees at tt in a trial run on the drawn
+  cm_loop before f202f42, and are not drawn.
 
 ### Trim DAC
 
@@ -766,7 +774,9 @@ unit's poly stripe, at the unit's pitch, over field and tied to vdd, with the
 well edge where a ring of dummy units would put it. Dummy transistors were
 drawn first, 40 a DAC, and every transistor of the flat netlist is simulated
 with its own mismatch draw in every deck of the macro. One trim deck (tt,
-sample 18, one thread) took 23.2 s with the schematic DAC (59 lines a DAC)
+sample 18, one thread, at dcc7f9f with follower, x_buffer, z_mirror and
+trim_dac extracted and bias and cm_loop as schematics) took 23.2 s with the
+schematic DAC (59 lines a DAC)
 and 40.9 s and 46.3 s in two runs with the drawn DAC of 163 transistors, each
 run alone. Deleting the 40 dummies of each DAC from that netlist cut the deck
 from 49.4 s to 34.0 s in two runs side by side, which is why the dummies are
@@ -785,21 +795,23 @@ The trim_dac_steps bench gives 0.020, 0.028 and 0.045 LSB at tt, ss_cold and
 ff_hot against 0.5 (`.ci/run` at f202f42). The planted fault, one bit-5 unit
 joined to bit 4, reads 1.71 to 1.92 LSB.
 
-- With the drawn DACs, trim_same_draw read 1.40 nA at ff_hot against 1. The
+- With the drawn DACs, trim_same_draw read 1.40 nA at ff_hot against 1 in a
+  nominal trim run at dcc7f9f (netlists as above). The
   first untrimmed reading follows the step from code 0, where the cosim's
   outputs start, to the reset code 32, and switching bit 5 kicks the DAC's ib
   node, the gate of every cascode, through about 15 fF of drawn drain-to-gate
   coupling (7.7 fF of it from steer_b5). That node settles with a time
   constant of about 0.7 us, so the reading at 0.8 us was not settled, and the
   repeat follows another code step. Deleting only the ib-to-steer capacitors
-  gave 0.35 nA. Both untrimmed readings now wait 1.8 us, as the supply steps
-  do, and the row read 0.089 nA at ff_hot in a nominal run of the trim
-  bench on the first drawn DAC, and reads at most 0.050 nA over the 20
+  from that deck gave 0.35 nA. Both untrimmed readings now wait 1.8 us, as the
+  supply steps do, and the same deck then read 0.089 nA, and the row reads
+  at most 0.050 nA over the 20
   samples of each corner in `.ci/run` at f202f42. The code steps of the
   search itself are judged by their sign only, and every trim row holds.
 - Each res_high_po segment carries its own head resistance in the model, so
   the ten-segment resistor of the sink's cascode bias sets ncas about 9 mV
-  above the schematic's single resistor. LVS merges series segments, so this
+  above the schematic's single resistor (operating point of the extracted
+  DAC against its schematic at dcc7f9f). LVS merges series segments, so this
   does not show there.
 
 ### Assembly
@@ -815,12 +827,15 @@ senses X at the resistor. Two rings, vss on a substrate tap outside and vdd on
 a well tap inside, each in metal1 and metal4, take every leaf's rails through
 metal5 straps to the ring on its side. The stacks stand on the rails where the
 leaf has no via or upper metal near, found by the script, because a via that
-partly overlaps a leaf's via is an error. Each leaf and R_X take the macro's
+partly overlaps a leaf's via is an error. The first stacks stood at the rails'
+port labels, which sit on leaf vias, and Magic's DRC reported the partial
+overlaps. Each leaf and R_X take the macro's
 name as a prefix inside its GDS (giant_balance_bias and so on), so they
 cannot clash with cells of the same name elsewhere in a chip.
 
-The macro's extraction, less its leaves' own, gives the wire loads between the
-blocks, which now stand in `giant_balance_core.spice` for the configurations
+The macro's extraction, less its leaves' own (`signoff extract` of the macro
+and of each leaf at 1f63ff9, capacitance only), gives the wire loads between
+the blocks, which now stand in `giant_balance_core.spice` for the configurations
 that simulate the leaves one by one. They were estimates before:
 
 | Net | Estimate before (fF) | Drawn (fF) |
@@ -836,7 +851,23 @@ that simulate the leaves one by one. They were estimates before:
 | enable_n | 50 | 78.7 |
 
 With them, cm_loop_pm read 52.36 degrees at tt and x_loop_pm 62.96 at ff_hot
-(stability bench at the three corners on a35d398, which added them).
+(stability bench at the three corners on the six extracted leaves, on
+a35d398, which added them).
+
+- The first assembly ran x_sense into the channel above the X wire's turn
+  down to R_X, so the two never met, and LVS of the macro reported the
+  follower's input and the X DAC on a net apart from x. The x_sense track
+  now runs below the X track and drops onto the X wire.
+- The cell scripts each carried their own copies of the via stack, metal3
+  riser, pin label and write-out, and x_buffer and trim_dac the same device
+  placement procedures. These now live once in `layout/shapes.tcl` and
+  `layout/devices.tcl`, and the written GDS of every cell was compared with
+  KLayout before and after: identical geometry and labels. The write-out
+  counts Magic's full-rule DRC only after the GDS is written, because a full
+  check before it dropped the resistor marker layers from the GDS of
+  cm_loop and trim_dac while they were drawn. Follower, bias, cm_loop and
+  z_mirror still place their devices with procedures of their own, written
+  to other conventions.
 
 On the whole macro, extracted flat with every wire between its blocks, the
 transfer bench's balance reads 0.057, 0.144 and 0.213 percent at tt, ss_cold
