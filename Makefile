@@ -22,24 +22,23 @@ $(COSIM): rtl/trim_sar_cosim.sv rtl/trim_sar.sv
 	cd build/cosim && ngspice vlnggen -- --top-module trim_sar_cosim trim_sar_cosim.v
 	test -f $@
 
-layout: $(LAYOUTS) $(MACRO)
+layout: $(LAYOUTS) $(MACRO) build/macro/giant_balance.spice
 
 # The macro reads its leaves' GDS, so it follows every leaf.
-$(MACRO): layout/giant_balance.tcl layout/shapes.tcl $(LAYOUTS) build/macro/giant_balance.spice
+$(MACRO): layout/giant_balance.tcl layout/shapes.tcl $(LAYOUTS)
 	mkdir -p build/layout
 	$(MAGIC) $< < /dev/null
 	test -f $@ && test -f build/layout/giant_balance.lef
 
-# The macro's schematic drops the core's estimated wire loads, which its drawn wiring replaces.
-LEAVES := bias follower x_buffer z_mirror cm_loop trim_dac
-build/macro/giant_balance.spice: $(LEAVES:%=cells/%.spice) cells/giant_balance_core.spice cells/giant_balance.spice
+# The macro's schematic for LVS drops the core's lumped wire loads, which its drawn wiring replaces.
+build/macro/giant_balance.spice: $(DRAWN:%=cells/%.spice) cells/giant_balance_core.spice cells/giant_balance.spice
 	mkdir -p build/macro
 	{ echo "* giant_balance macro netlist, made by make from cells/"; \
-	  cat $(LEAVES:%=cells/%.spice); \
+	  cat $(DRAWN:%=cells/%.spice); \
 	  grep -v '^cwire_' cells/giant_balance_core.spice; \
 	  cat cells/giant_balance.spice; } > $@
 
-build/layout/%.gds: layout/%.tcl layout/shapes.tcl
+build/layout/%.gds: layout/%.tcl layout/shapes.tcl layout/devices.tcl
 	mkdir -p build/layout
 	$(MAGIC) $< < /dev/null
 	test -f $@
