@@ -867,7 +867,10 @@ a35d398, which added them).
   check before it dropped the resistor marker layers from the GDS of
   cm_loop and trim_dac while they were drawn. Follower, bias, cm_loop and
   z_mirror still place their devices with procedures of their own, written
-  to other conventions.
+  to other conventions. The planted sense-cut fault's patch called one of the
+  removed copies, so its build failed in the first whole run after the move
+  (at 67c9e86) and the fault counted as an error, not a catch; it now uses
+  the shared via stack and reads 0.54 MOhm against at least 100 at tt.
 
 On the whole macro, extracted flat with every wire between its blocks, the
 transfer bench's balance reads 0.057, 0.144 and 0.213 percent at tt, ss_cold
