@@ -175,7 +175,14 @@ clean clone of 575c8ba, which differs from f202f42 in documents, plot scripts,
 the macro's cell names and its LEF pins' direction and use, gave the same
 figures in 24 min 54 s and 120 min 40 s of user time, with the trim decks at
 58.6 s each, so the run's time varies by about a fifth from one run to the
-next on this machine. For the two printed-only
+next on this machine. The run that stands for the tree as committed is on a
+clean clone of 3a5f243, in a fresh temporary folder with the lock's shared
+folder copied beside it and an empty HOME: every configuration SIGNOFF PASS,
+all six faults caught and the same figures, in 21 min 32 s on 8 cores and
+119 min 0 s of user time. It differs from 575c8ba in the layout scripts,
+whose shared drawing procedures moved into `layout/`, with the same GDS
+geometry and labels, in the faults' patches, the Makefile and documents.
+Later commits change documents only. For the two printed-only
 rows the sign-off table gives the first sample, so their range is given here:
 15 to 2571 nA before trim, and 149 to 565 nA of drift. The drift was 9.1 to
 182 nA before the balance work, and the cascode-gate clamps of the X buffer

@@ -785,8 +785,9 @@ with eight decks running at once, the 60 trim decks took 52.7 s each on
 average, about half of the run's 101 minutes of user time. The run as a whole
 took 19 min 3 s on 8 cores, against 15 min 14 s and 82 minutes of user time
 with three leaves drawn (at e16c193). A second run at 575c8ba gave the same
-figures in 24 min 54 s and 121 minutes of user time, within the budget of 30
-minutes and 150 core-minutes but with less room than before.
+figures in 24 min 54 s and 121 minutes of user time, and a run at 3a5f243 in
+21 min 32 s and 119 minutes, within the budget of 30 minutes and 150
+core-minutes but with less room than before.
 
 The dummy gates keep the live edge units' poly pattern and well distance. What
 they give up is the dummy diffusion beside the edge units, whose stress effect
