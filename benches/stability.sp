@@ -5,6 +5,7 @@
 
 * input held at a DC level
 vy y_source 0 dc {vdd/2}
+* y_level is y_source less the offset, so a negative offset raises Y
 vy_offset y_source y_level dc 0
 ry y_level y 1k
 
@@ -48,7 +49,7 @@ print x_pm_deg x_ugf_mid_mhz x_gain_50k
 alter ix_probe ac=0
 
 * X loop at Y = VMID - 0.4 V (ac3, ac4)
-alter vy_offset dc=-0.4
+alter vy_offset dc=0.4
 alter vx_probe ac=1
 ac dec 20 1k 1g
 let v_probe = v(x)
@@ -66,7 +67,7 @@ print x_pm_deg
 alter ix_probe ac=0
 
 * X loop at Y = VMID + 0.4 V (ac5, ac6)
-alter vy_offset dc=0.4
+alter vy_offset dc=-0.4
 alter vx_probe ac=1
 ac dec 20 1k 1g
 let v_probe = v(x)
@@ -90,7 +91,11 @@ let x_ugf_low_mhz = ac4.ugf_low / 1e6
 let x_ugf_high_mhz = ac6.ugf_high / 1e6
 print x_ugf_spread x_ugf_low_mhz x_ugf_high_mhz
 
-* common-mode loop with no pad capacitance (ac7, ac8)
+* common-mode loop at three input levels, 0 and 5 pF on each output
+* The signal current in the outputs moves the loop's gain and high poles, so each
+* DC level stands for that point of the swing.
+
+* Y = VMID, no pad capacitance (ac7, ac8)
 alter vy_offset dc=0
 alter cpad_p capacitance=1f
 alter cpad_n capacitance=1f
@@ -104,14 +109,14 @@ ac dec 20 1k 1g
 let gain = return_ratio(ac7.v_probe, ac7.i_probe, v(cm_drive), i(vcm_probe))
 let gain_db = db(gain)
 let gain_phase = 180 / pi * cph(gain)
-meas ac cm_ugf_bare when gain_db=0 fall=1
-meas ac cm_phase_bare find gain_phase at=cm_ugf_bare
-let cm_pm_deg = 180 + cm_phase_bare
-let cm_ugf_mhz = cm_ugf_bare / 1e6
+meas ac cm_ugf_mid_bare when gain_db=0 fall=1
+meas ac cm_phase_mid_bare find gain_phase at=cm_ugf_mid_bare
+let cm_pm_deg = 180 + cm_phase_mid_bare
+let cm_ugf_mhz = cm_ugf_mid_bare / 1e6
 print cm_pm_deg cm_ugf_mhz
 alter icm_probe ac=0
 
-* common-mode loop with 5 pF on each output (ac9, ac10)
+* Y = VMID, 5 pF on each output (ac9, ac10)
 alter cpad_p capacitance=5p
 alter cpad_n capacitance=5p
 alter vcm_probe ac=1
@@ -124,10 +129,88 @@ ac dec 20 1k 1g
 let gain = return_ratio(ac9.v_probe, ac9.i_probe, v(cm_drive), i(vcm_probe))
 let gain_db = db(gain)
 let gain_phase = 180 / pi * cph(gain)
-meas ac cm_ugf_loaded when gain_db=0 fall=1
-meas ac cm_phase_loaded find gain_phase at=cm_ugf_loaded
-let cm_pm_deg = 180 + cm_phase_loaded
-let cm_ugf_mhz = cm_ugf_loaded / 1e6
+meas ac cm_ugf_mid_loaded when gain_db=0 fall=1
+meas ac cm_phase_mid_loaded find gain_phase at=cm_ugf_mid_loaded
+let cm_pm_deg = 180 + cm_phase_mid_loaded
+let cm_ugf_mhz = cm_ugf_mid_loaded / 1e6
+print cm_pm_deg cm_ugf_mhz
+alter icm_probe ac=0
+
+* Y = VMID + 0.4 V, 5 pF on each output (ac11, ac12)
+alter vy_offset dc=-0.4
+alter vcm_probe ac=1
+ac dec 20 1k 1g
+let v_probe = v(cm_drive)
+let i_probe = i(vcm_probe)
+alter vcm_probe ac=0
+alter icm_probe ac=1
+ac dec 20 1k 1g
+let gain = return_ratio(ac11.v_probe, ac11.i_probe, v(cm_drive), i(vcm_probe))
+let gain_db = db(gain)
+let gain_phase = 180 / pi * cph(gain)
+meas ac cm_ugf_high_loaded when gain_db=0 fall=1
+meas ac cm_phase_high_loaded find gain_phase at=cm_ugf_high_loaded
+let cm_pm_deg = 180 + cm_phase_high_loaded
+let cm_ugf_mhz = cm_ugf_high_loaded / 1e6
+print cm_pm_deg cm_ugf_mhz
+alter icm_probe ac=0
+
+* Y = VMID + 0.4 V, no pad capacitance (ac13, ac14)
+alter cpad_p capacitance=1f
+alter cpad_n capacitance=1f
+alter vcm_probe ac=1
+ac dec 20 1k 1g
+let v_probe = v(cm_drive)
+let i_probe = i(vcm_probe)
+alter vcm_probe ac=0
+alter icm_probe ac=1
+ac dec 20 1k 1g
+let gain = return_ratio(ac13.v_probe, ac13.i_probe, v(cm_drive), i(vcm_probe))
+let gain_db = db(gain)
+let gain_phase = 180 / pi * cph(gain)
+meas ac cm_ugf_high_bare when gain_db=0 fall=1
+meas ac cm_phase_high_bare find gain_phase at=cm_ugf_high_bare
+let cm_pm_deg = 180 + cm_phase_high_bare
+let cm_ugf_mhz = cm_ugf_high_bare / 1e6
+print cm_pm_deg cm_ugf_mhz
+alter icm_probe ac=0
+
+* Y = VMID - 0.4 V, no pad capacitance (ac15, ac16)
+alter vy_offset dc=0.4
+alter vcm_probe ac=1
+ac dec 20 1k 1g
+let v_probe = v(cm_drive)
+let i_probe = i(vcm_probe)
+alter vcm_probe ac=0
+alter icm_probe ac=1
+ac dec 20 1k 1g
+let gain = return_ratio(ac15.v_probe, ac15.i_probe, v(cm_drive), i(vcm_probe))
+let gain_db = db(gain)
+let gain_phase = 180 / pi * cph(gain)
+meas ac cm_ugf_low_bare when gain_db=0 fall=1
+meas ac cm_phase_low_bare find gain_phase at=cm_ugf_low_bare
+let cm_pm_deg = 180 + cm_phase_low_bare
+let cm_ugf_mhz = cm_ugf_low_bare / 1e6
+print cm_pm_deg cm_ugf_mhz
+alter icm_probe ac=0
+
+* Y = VMID - 0.4 V, 5 pF on each output (ac17, ac18)
+alter cpad_p capacitance=5p
+alter cpad_n capacitance=5p
+alter vcm_probe ac=1
+ac dec 20 1k 1g
+let v_probe = v(cm_drive)
+let i_probe = i(vcm_probe)
+alter vcm_probe ac=0
+alter icm_probe ac=1
+ac dec 20 1k 1g
+let gain = return_ratio(ac17.v_probe, ac17.i_probe, v(cm_drive), i(vcm_probe))
+let gain_db = db(gain)
+let gain_phase = 180 / pi * cph(gain)
+meas ac cm_ugf_low_loaded when gain_db=0 fall=1
+meas ac cm_phase_low_loaded find gain_phase at=cm_ugf_low_loaded
+let cm_pm_deg = 180 + cm_phase_low_loaded
+let cm_ugf_mhz = cm_ugf_low_loaded / 1e6
 print cm_pm_deg cm_ugf_mhz
 .endc
 .end
