@@ -17,10 +17,11 @@ xcut_p_p mid_p enable_n mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as
 xcut_n_n mid_n enable mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcut_n_p mid_n enable_n mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* bypass the sense resistors, about 50 fF each
-* The bypass lifts the sense pole well above the 8 MHz crossover and loads zp and zn alike.
-xcsp zp mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcsn zn mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* bypass the sense resistors, about 75 fF each
+* The bypass lifts the sense pole above the crossover (6 to 7 MHz at the fast corners) and
+* loads zp and zn alike.
+xcsp zp mid sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcsn zn mid sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * returned-load twin of the z_mirror pole capacitor
 xczp zp vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5

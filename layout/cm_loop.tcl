@@ -177,7 +177,7 @@ mos off_p pfet_01v8 1 0.15 1 1 0
 # Sense resistors: 16 segments of l=32, four to a resistor, with a dummy at each end
 set rescell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 32 nx 18 guard 0]
 lassign [measure $rescell metal1] rl rb rr rt
-set bypass [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 5 l 5]
+set bypass [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 6 l 6]
 set returned [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 15.5 l 15.5]
 
 load cm_loop_build
@@ -233,8 +233,8 @@ box values 0 0 0 0
 getcell $rescell child 0 0 parent ${xr}um ${yr}um
 set xczp 8.7
 set yczp 9.0
-set xcsp 13.9
-set xcsn 38.5
+set xcsp 13.4
+set xcsn 39.0
 set ycs 34.9
 set xzp 18.74
 set xzn 33.6

@@ -113,7 +113,7 @@ device prep pfet_01v8_lvt 2 0.5 1 bottom
 device nbd nfet_01v8_lvt 0.42 6 1 bottom
 device nb nfet_01v8_lvt 0.42 6 2 bottom
 device nsk nfet_01v8 2 2 6 bottom
-device nskc nfet_01v8_lvt 5 1 4 bottom
+device nskc nfet_01v8_lvt 5 0.5 2 bottom
 device pbp pfet_01v8_lvt 1 8 1 top
 device pibc pfet_01v8_lvt 5 0.5 2 top
 device pib pfet_01v8_lvt 1 2 28 top
@@ -302,13 +302,13 @@ gates NSK 1 4
 reach NSK {0 1 3 5 6} 25.7
 stack 92.0 [pady NSK] h
 set nsk [link NSK {2 4} 21.0]
-set nsk [concat $nsk [link NSKC {0 2 4} 21.0]]
+set nsk [concat $nsk [link NSKC {0 2} 21.0]]
 bus 21.0 $nsk
-set zn_ns [link NSKC {1 3} 23.5]
+set zn_ns [link NSKC {1} 23.5]
 track 23.5 [expr {[lindex $zn_ns 0] - 0.2}] 118.7
-gates NSKC 0 3
-rect metal1 83.0 [expr {$yvbn - 0.115}] 104.0 [expr {$yvbn + 0.115}]
-rect metal1 103.5 [expr {$yvbn - 0.115}] 104.0 [pady NSKC]
+gates NSKC 0 1
+rect metal1 83.0 [expr {$yvbn - 0.115}] 102.2 [expr {$yvbn + 0.115}]
+rect metal1 101.7 [expr {$yvbn - 0.115}] 102.2 [pady NSKC]
 
 puts "z_mirror: pmos small devices"
 
