@@ -267,8 +267,7 @@ whole macro.
      - cm_sense_resistance in the cm_loop configuration on the extracted
        cell (242.8 kOhm worst, at ff_hot, ``.ci/run`` at f202f42), and its
        crossing row cm_sense_resistance_crossing, 227.4 kOhm at
-       ss_cold_res_low (``signoff sim`` of the crossings configuration at
-       f202f42); ``make crossings`` runs it
+       ss_cold_res_low (``make crossings`` at d01d568)
    * - PR4
      - With enable low, drive and gate_n would float on about 10 pF and the
        output pair would keep about 15 uA in each copy, sourced into the
@@ -304,6 +303,13 @@ whole macro.
        feeds ibias from a pfet mirror on vdd.
      - powerdown bench, row powerdown_supply, and every bench through
        benches/bias_source.inc
+   * - CM1
+     - At Y = VMID + 0.4 V the common-mode margin fell to 47.8 deg at ff,
+       1.98 V, -40 C.
+     - minor
+     - Steering-sink cascode w=10 l=0.5, and 6 x 6 um sense bypass
+       capacitors.
+     - cm_loop_pm at three Y levels, ``make crossings``
 
 Cases of the balance and power-down step
 ----------------------------------------

@@ -114,34 +114,34 @@ clashes with one in your chip.
 ## Results
 
 <!-- results of giant_balance: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted is a drawn cell's extracted layout (capacitance only), schematic a cell not drawn yet, and configured the netlists that the configuration names, which for giant_balance are its six extracted leaves with the wire loads between them.
+Figures from `signoff run in .ci/run on a clean clone of d01d568, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted is a drawn cell's extracted layout (capacitance only), schematic a cell not drawn yet, and configured the netlists that the configuration names, which for giant_balance are its six extracted leaves with the wire loads between them.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
-| Load current amplitude, 10 kHz, 0.4 V peak input, typical | at least 95, at most 105 | 99.19 | uA | tt | met | configured |
+| Load current amplitude, 10 kHz, 0.4 V peak input, typical | at least 95, at most 105 | 99.189 | uA | tt | met | configured |
 | Load current amplitude, 10 kHz, 0.4 V peak input, band set by the spread of R_X over corners and crossings plus 5 percent | at least 80, at most 125 | 90.343 | uA | ss_cold | met | configured |
 | I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.9932 |  | ff_hot | met | configured |
 | -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.9949 |  | ff_hot | met | configured |
-| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID | at most 1 | 0.21396 | % | ff_hot | met | configured |
-| I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.99029 |  | ff_hot sample 2 | met | configured |
-| -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.99117 |  | ss_cold sample 2 | met | configured |
-| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID, 10 mismatch samples at each process corner | at most 1 | 0.7175 | % | ss_cold sample 8 | met | configured |
-| Load-current THD at 50 kHz, 100 uA peak | at most -46 | -49.77 | dB | tt | met | configured |
-| \|DC load current\| after trim, Y at VMID | at most 500 | 129.17 | nA | tt temp=27 vdd=1.8 sample 10 | met | configured |
-| \|DC load current\| before trim, printed only | no limit | 2056 | nA | tt temp=27 vdd=1.8 sample 1 | measured (stretch) | configured |
-| Largest change of trimmed DC load current from -40 C to 85 C and 1.62 V to 1.98 V, printed only | no limit | 222.9 | nA | tt temp=27 vdd=1.8 sample 1 | measured (stretch) | configured |
-| \|DC current of the ZP pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 130.21 | nA | tt temp=27 vdd=1.8 sample 10 | met | configured |
-| \|DC current of the ZN pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 124.31 | nA | tt temp=27 vdd=1.8 sample 7 | met | configured |
+| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID | at most 1 | 0.2136 | % | ff_hot | met | configured |
+| I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.99032 |  | ff_hot sample 2 | met | configured |
+| -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.99053 |  | ss_cold sample 1 | met | configured |
+| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID, 10 mismatch samples at each process corner | at most 1 | 0.68344 | % | ss_cold sample 9 | met | configured |
+| Load-current THD at 50 kHz, 100 uA peak | at most -46 | -49.768 | dB | tt | met | configured |
+| \|DC load current\| after trim, Y at VMID | at most 500 | 136.75 | nA | ff_hot temp=27 vdd=1.8 sample 17 | met | configured |
+| \|DC load current\| before trim, printed only | no limit | 2129.8 | nA | tt temp=27 vdd=1.8 sample 1 | measured (stretch) | configured |
+| Largest change of trimmed DC load current from -40 C to 85 C and 1.62 V to 1.98 V, printed only | no limit | 204.88 | nA | tt temp=27 vdd=1.8 sample 1 | measured (stretch) | configured |
+| \|DC current of the ZP pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 137.63 | nA | ff_hot temp=27 vdd=1.8 sample 17 | met | configured |
+| \|DC current of the ZN pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 123.76 | nA | ff_hot temp=27 vdd=1.8 sample 17 | met | configured |
 | X loop phase margin, 4 kOhm load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 62.959 | deg | ff_hot | met | configured |
-| Common-mode loop phase margin, floating 4 kOhm load, worst of 0 and 5 pF on each output | at least 50 | 52.357 | deg | tt | met | configured |
+| Common-mode loop phase margin, floating 4 kOhm load, worst of 0 and 5 pF on each output and of Y at VMID and VMID +/- 0.4 V | at least 50 | 56.133 | deg | ff_hot | met | configured |
 | X loop phase margin, Randles load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 62.946 | deg | ff_hot | met | configured |
-| Common-mode loop phase margin, floating Randles load, worst of 0 and 5 pF on each output | at least 50 | 52.621 | deg | tt | met | configured |
+| Common-mode loop phase margin, floating Randles load, worst of 0 and 5 pF on each output | at least 50 | 57.895 | deg | tt | met | configured |
 | I_Z+/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0072 |  | tt | met | configured |
 | -I_Z-/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0072 |  | tt | met | configured |
 | Settling after a supply ramp: \|V_X - V_Y\| below 5 mV and load midpoint within 10 mV of VMID | at most 50 | 10.066 | us | ff_hot | met | configured |
 | Quiescent power, bias input included, Y at VMID | at most 0.7 | 0.6498 | mW | tt | met | configured |
-| Output current noise at 10 kHz, estimated from .noise | at most 20 | 21.895 | pA/rtHz | ff_hot | missed (stretch) | configured |
-| Largest model error on DC load current over all 64 trim codes | at most 127 | 0.01697 | nA | tt | met | configured |
+| Output current noise at 10 kHz, estimated from .noise | at most 20 | 21.894 | pA/rtHz | ff_hot | missed (stretch) | configured |
+| Largest model error on DC load current over all 64 trim codes | at most 127 | 0.01935 | nA | tt | met | configured |
 | Failed checks of the self-checking trim bench around the model | at most 0 | 0 |  | tt | met | configured |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | met | configured |
 | Router violations after the stock flow | at most 0 | 0 |  | tt | met | configured |
@@ -154,39 +154,33 @@ Figures from `signoff run in .ci/run on a clean clone of f202f42, with the locke
 | Largest over smallest X loop unity-gain frequency over Y = VMID and VMID +/- 0.4 V | at most 1.5 | 1.2362 |  | ff_hot | met | configured |
 | X loop gain magnitude at 50 kHz, Y = VMID, 10 pF on X | at least 40 | 42.998 |  | ss_cold | met | configured |
 | Drift and returned-load runs whose DAC pins did not carry the code found at 27 C | at most 0 | 0 |  | tt temp=27 vdd=1.8 sample 1 | met | configured |
-| Untrimmed DC load current repeated after the drift runs, less the first reading | at most 1 | 0.05 | nA | ff_hot temp=27 vdd=1.8 sample 1 | met | configured |
-| Largest model error on the DC current of the ZN pin over all 64 Z- codes, load centre returned to VMID | at most 127 | 0.052448 | nA | tt | met | configured |
-| Supply current of the DUT's vdd pin 30 to 50 us after enable falls, Y at VMID, ibias source on, floating load | at most 1000 | 3.4333 | nA | tt | met | configured |
-| Supply current with enable low as in powerdown_supply, at ss_cold | at most 3.4 | 1.1663 | nA | ss_cold | met | configured |
-| Supply current with enable low as in powerdown_supply, at ff_hot | at most 1240 | 451.65 | nA | ff_hot | met | configured |
-| Largest DC current of ZP or ZN with enable low, each pin held at VMID - 0.2 V and VMID + 0.2 V | at most 50 | 36.245 | nA | ff_hot | met | configured |
-| Resistance between ZP and ZN with enable low, a 0.4 V step on one held pin over the change of the other pin's current, the smaller of the two directions | at least 100 | 7933.2 | MOhm | tt | met | configured |
-| Time from enable rising to the last exit from the band \|V_X - V_Y\| < 5 mV, load current within 1 percent of final, load midpoint within 10 mV of VMID, floating 4 kOhm load, Y at VMID + 0.2 V | at most 50 | 3.5018 | us | ss_cold | met | configured |
-| Largest charge into ZP or ZN over 100 us after either enable edge, Randles load a side with its body returned to VMID, Y at VMID, trimmed X code | at most 1000 | 39.267 | pC | ss_cold | met | configured |
+| Untrimmed DC load current repeated after the drift runs, less the first reading | at most 1 | 0.052 | nA | ff_hot temp=27 vdd=1.8 sample 19 | met | configured |
+| Largest model error on the DC current of the ZN pin over all 64 Z- codes, load centre returned to VMID | at most 127 | 0.04515 | nA | tt | met | configured |
+| Supply current of the DUT's vdd pin 30 to 50 us after enable falls, Y at VMID, ibias source on, floating load | at most 1000 | 3.4287 | nA | tt | met | configured |
+| Supply current with enable low as in powerdown_supply, at ss_cold | at most 3.4 | 1.1617 | nA | ss_cold | met | configured |
+| Supply current with enable low as in powerdown_supply, at ff_hot | at most 1240 | 451.71 | nA | ff_hot | met | configured |
+| Largest DC current of ZP or ZN with enable low, each pin held at VMID - 0.2 V and VMID + 0.2 V | at most 50 | 36.249 | nA | ff_hot | met | configured |
+| Resistance between ZP and ZN with enable low, a 0.4 V step on one held pin over the change of the other pin's current, the smaller of the two directions | at least 100 | 7914.7 | MOhm | tt | met | configured |
+| Time from enable rising to the last exit from the band \|V_X - V_Y\| < 5 mV, load current within 1 percent of final, load midpoint within 10 mV of VMID, floating 4 kOhm load, Y at VMID + 0.2 V | at most 50 | 3.5017 | us | ss_cold | met | configured |
+| Largest charge into ZP or ZN over 100 us after either enable edge, Randles load a side with its body returned to VMID, Y at VMID, trimmed X code | at most 1000 | 42.518 | pC | ss_cold | met | configured |
 | Trimmed DC load current after a power-down cycle less that before, floating load, Y at VMID, X code found in the bench and held on the pins | at most 10 | 0 | nA | tt | met | configured |
 <!-- end of results of giant_balance -->
 
-The whole of `.ci/run` on that clone, with an empty HOME, all eight
-configurations and the lock compared, took 19 min 3 s on 8 cores and
-100 min 49 s of user time (`time bash .ci/run`), and every configuration ended
-SIGNOFF PASS, with all six planted faults caught. The 60 trim decks took 52.7 s
-each on average there, about half of the user time. A second whole run on a
-clean clone of 575c8ba, which differs from f202f42 in documents, plot scripts,
-the macro's cell names and its LEF pins' direction and use, gave the same
-figures in 24 min 54 s and 120 min 40 s of user time, with the trim decks at
-58.6 s each, so the run's time varies by about a fifth from one run to the
-next on this machine. The run that stands for the tree as committed is on a
-clean clone of 3a5f243, in a fresh temporary folder with the lock's shared
-folder copied beside it and an empty HOME: every configuration SIGNOFF PASS,
-all six faults caught and the same figures, in 21 min 32 s on 8 cores and
-119 min 0 s of user time. It differs from 575c8ba in the layout scripts,
-whose shared drawing procedures moved into `layout/`, with the same GDS
-geometry and labels, in the faults' patches, the Makefile and documents.
-Later commits change documents only. For the two printed-only
-rows the sign-off table gives the first sample, so their range is given here:
-15 to 2571 nA before trim, and 149 to 565 nA of drift. The drift was 9.1 to
-182 nA before the balance work, and the cascode-gate clamps of the X buffer
-account for most of the rise (design notes, drift and the cascode clamps).
+The whole of `.ci/run` on that clone, in a fresh temporary folder with the
+lock's shared folder copied beside it and an empty HOME, took 27 min 25 s on 8
+cores and 137 min 15 s of user time (`time bash .ci/run`). Every configuration
+ended SIGNOFF PASS, with all six planted faults caught. The 60 trim decks took
+72.9 s each on average, about half of the user time. Earlier whole runs at
+f202f42, 575c8ba and 3a5f243 took 19 to 25 min and 101 to 121 min of user time,
+with the trim decks at 52.7 and 58.6 s in the first two. Two trim samples at
+tt took 85 s on the netlists of d01d568 and 89 s on those of dd3b37e, run side
+by side with `signoff sim`, so the slower decks of this run come from the
+machine and not from the circuit. Later commits change documents only. For the two
+printed-only rows the sign-off table gives the first sample, so their range is
+given here: 24 to 2635 nA before trim, and 140 to 570 nA of drift. The drift was
+9.1 to 182 nA before the balance work, and the cascode-gate clamps of the X
+buffer account for most of the rise (design notes, drift and the cascode
+clamps).
 
 The balance over 100 mismatch samples a corner, with another seed, is in
 `doc/balance_yield.md` (`make balance-yield at 81d2a7b`). The aim of a mean
@@ -198,7 +192,7 @@ Each drawn cell has a configuration of its own, whose block bench runs on the
 extracted cell alone at the same three corners.
 
 <!-- results of follower: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted is a drawn cell's extracted layout (capacitance only), schematic a cell not drawn yet, and configured the netlists that the configuration names, which for giant_balance are its six extracted leaves with the wire loads between them.
+Figures from `signoff run in .ci/run on a clean clone of d01d568, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted is a drawn cell's extracted layout (capacitance only), schematic a cell not drawn yet, and configured the netlists that the configuration names, which for giant_balance are its six extracted leaves with the wire loads between them.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -206,7 +200,7 @@ Figures from `signoff run in .ci/run on a clean clone of f202f42, with the locke
 <!-- end of results of follower -->
 
 <!-- results of x_buffer: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted is a drawn cell's extracted layout (capacitance only), schematic a cell not drawn yet, and configured the netlists that the configuration names, which for giant_balance are its six extracted leaves with the wire loads between them.
+Figures from `signoff run in .ci/run on a clean clone of d01d568, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted is a drawn cell's extracted layout (capacitance only), schematic a cell not drawn yet, and configured the netlists that the configuration names, which for giant_balance are its six extracted leaves with the wire loads between them.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -214,15 +208,15 @@ Figures from `signoff run in .ci/run on a clean clone of f202f42, with the locke
 <!-- end of results of x_buffer -->
 
 <!-- results of z_mirror: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted is a drawn cell's extracted layout (capacitance only), schematic a cell not drawn yet, and configured the netlists that the configuration names, which for giant_balance are its six extracted leaves with the wire loads between them.
+Figures from `signoff run in .ci/run on a clean clone of d01d568, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted is a drawn cell's extracted layout (capacitance only), schematic a cell not drawn yet, and configured the netlists that the configuration names, which for giant_balance are its six extracted leaves with the wire loads between them.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
-| \|I_ZN + I_F\| as a share of I_F at 100 kHz, 100 uA peak, where I_F is the net current of the two feed copies, ZN returned to VMID through 2 kOhm | at most 1 | 0.90194 | % | ff_hot | met | extracted |
+| \|I_ZN + I_F\| as a share of I_F at 100 kHz, 100 uA peak, where I_F is the net current of the two feed copies, ZN returned to VMID through 2 kOhm | at most 1 | 0.90182 | % | ff_hot | met | extracted |
 <!-- end of results of z_mirror -->
 
 <!-- results of bias: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted is a drawn cell's extracted layout (capacitance only), schematic a cell not drawn yet, and configured the netlists that the configuration names, which for giant_balance are its six extracted leaves with the wire loads between them.
+Figures from `signoff run in .ci/run on a clean clone of d01d568, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted is a drawn cell's extracted layout (capacitance only), schematic a cell not drawn yet, and configured the netlists that the configuration names, which for giant_balance are its six extracted leaves with the wire loads between them.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -230,7 +224,7 @@ Figures from `signoff run in .ci/run on a clean clone of f202f42, with the locke
 <!-- end of results of bias -->
 
 <!-- results of cm_loop: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted is a drawn cell's extracted layout (capacitance only), schematic a cell not drawn yet, and configured the netlists that the configuration names, which for giant_balance are its six extracted leaves with the wire loads between them.
+Figures from `signoff run in .ci/run on a clean clone of d01d568, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted is a drawn cell's extracted layout (capacitance only), schematic a cell not drawn yet, and configured the netlists that the configuration names, which for giant_balance are its six extracted leaves with the wire loads between them.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -238,7 +232,7 @@ Figures from `signoff run in .ci/run on a clean clone of f202f42, with the locke
 <!-- end of results of cm_loop -->
 
 <!-- results of trim_dac: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted is a drawn cell's extracted layout (capacitance only), schematic a cell not drawn yet, and configured the netlists that the configuration names, which for giant_balance are its six extracted leaves with the wire loads between them.
+Figures from `signoff run in .ci/run on a clean clone of d01d568, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted is a drawn cell's extracted layout (capacitance only), schematic a cell not drawn yet, and configured the netlists that the configuration names, which for giant_balance are its six extracted leaves with the wire loads between them.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
@@ -250,11 +244,11 @@ which extracts it flat with every wire between its blocks and runs the
 transfer bench on it.
 
 <!-- results of macro: written by doc/results.py -->
-Figures from `signoff run in .ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted is a drawn cell's extracted layout (capacitance only), schematic a cell not drawn yet, and configured the netlists that the configuration names, which for giant_balance are its six extracted leaves with the wire loads between them.
+Figures from `signoff run in .ci/run on a clean clone of d01d568, with the locked limits compared, 2026-12-25`. The Netlist column says which netlists each figure was simulated on: extracted is a drawn cell's extracted layout (capacitance only), schematic a cell not drawn yet, and configured the netlists that the configuration names, which for giant_balance are its six extracted leaves with the wire loads between them.
 
 | Row | Limit | Worst | Unit | Where | Status | Netlist |
 |---|---|---|---|---|---|---|
-| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, 100 uA peak, load centre returned to VMID, on the whole extracted macro with every wire between its blocks | at most 1 | 0.21328 | % | ff_hot | met | extracted |
+| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, 100 uA peak, load centre returned to VMID, on the whole extracted macro with every wire between its blocks | at most 1 | 0.2129 | % | ff_hot | met | extracted |
 <!-- end of results of macro -->
 
 Six faults are planted by the sign-off in a copy of the project, each a slip

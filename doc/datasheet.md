@@ -248,34 +248,34 @@ nothing.
 ### Macro
 
 <!-- specification of giant_balance: written by doc/datasheet_results.py -->
-Figures from `.ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`.
+Figures from `.ci/run on a clean clone of d01d568, with the locked limits compared, 2026-12-25`.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
-| Load current amplitude, 10 kHz, 0.4 V peak input, typical | at least 95, at most 105 | 99.19 | uA | tt | met | configured |
+| Load current amplitude, 10 kHz, 0.4 V peak input, typical | at least 95, at most 105 | 99.189 | uA | tt | met | configured |
 | Load current amplitude, 10 kHz, 0.4 V peak input, band set by the spread of R_X over corners and crossings plus 5 percent | at least 80, at most 125 | 90.343 | uA | ss_cold | met | configured |
 | I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.9932 |  | ff_hot | met | configured |
 | -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID | at least 0.97, at most 1.03 | 0.9949 |  | ff_hot | met | configured |
-| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID | at most 1 | 0.21396 | % | ff_hot | met | configured |
-| I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.99029 |  | ff_hot sample 2 | met | configured |
-| -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.99117 |  | ss_cold sample 2 | met | configured |
-| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID, 10 mismatch samples at each process corner | at most 1 | 0.7175 | % | ss_cold sample 8 | met | configured |
-| Load-current THD at 50 kHz, 100 uA peak | at most -46 | -49.77 | dB | tt | met | configured |
-| \|DC load current\| after trim, Y at VMID | at most 500 | 129.17 | nA | tt temp=27 vdd=1.8 sample 10 | met | configured |
-| \|DC load current\| before trim, printed only | no limit | 14.664 to 2570.8 | nA | range over every run | measured (stretch) | configured |
-| Largest change of trimmed DC load current from -40 C to 85 C and 1.62 V to 1.98 V, printed only | no limit | 149.44 to 565.13 | nA | range over every run | measured (stretch) | configured |
-| \|DC current of the ZP pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 130.21 | nA | tt temp=27 vdd=1.8 sample 10 | met | configured |
-| \|DC current of the ZN pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 124.31 | nA | tt temp=27 vdd=1.8 sample 7 | met | configured |
+| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID | at most 1 | 0.2136 | % | ff_hot | met | configured |
+| I_Z+/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.99032 |  | ff_hot sample 2 | met | configured |
+| -I_Z-/I_X at 100 kHz, 100 uA peak, load centre returned to VMID, 10 mismatch samples at each process corner | at least 0.97, at most 1.03 | 0.99053 |  | ss_cold sample 1 | met | configured |
+| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, load centre returned to VMID, 10 mismatch samples at each process corner | at most 1 | 0.68344 | % | ss_cold sample 9 | met | configured |
+| Load-current THD at 50 kHz, 100 uA peak | at most -46 | -49.768 | dB | tt | met | configured |
+| \|DC load current\| after trim, Y at VMID | at most 500 | 136.75 | nA | ff_hot temp=27 vdd=1.8 sample 17 | met | configured |
+| \|DC load current\| before trim, printed only | no limit | 24.482 to 2635.1 | nA | range over every run | measured (stretch) | configured |
+| Largest change of trimmed DC load current from -40 C to 85 C and 1.62 V to 1.98 V, printed only | no limit | 140.4 to 570.25 | nA | range over every run | measured (stretch) | configured |
+| \|DC current of the ZP pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 137.63 | nA | ff_hot temp=27 vdd=1.8 sample 17 | met | configured |
+| \|DC current of the ZN pin\| after trim, load centre returned to VMID, Y at VMID | at most 500 | 123.76 | nA | ff_hot temp=27 vdd=1.8 sample 17 | met | configured |
 | X loop phase margin, 4 kOhm load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 62.959 | deg | ff_hot | met | configured |
-| Common-mode loop phase margin, floating 4 kOhm load, worst of 0 and 5 pF on each output | at least 50 | 52.357 | deg | tt | met | configured |
+| Common-mode loop phase margin, floating 4 kOhm load, worst of 0 and 5 pF on each output and of Y at VMID and VMID +/- 0.4 V | at least 50 | 56.133 | deg | ff_hot | met | configured |
 | X loop phase margin, Randles load, 10 pF on X, worst of Y at VMID and VMID +/- 0.4 V | at least 55 | 62.946 | deg | ff_hot | met | configured |
-| Common-mode loop phase margin, floating Randles load, worst of 0 and 5 pF on each output | at least 50 | 52.621 | deg | tt | met | configured |
+| Common-mode loop phase margin, floating Randles load, worst of 0 and 5 pF on each output | at least 50 | 57.895 | deg | tt | met | configured |
 | I_Z+/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0072 |  | tt | met | configured |
 | -I_Z-/I_X into the Randles load at 10 kHz, 100 uA peak, body node returned to VMID | at least 0.97, at most 1.03 | 1.0072 |  | tt | met | configured |
 | Settling after a supply ramp: \|V_X - V_Y\| below 5 mV and load midpoint within 10 mV of VMID | at most 50 | 10.066 | us | ff_hot | met | configured |
 | Quiescent power, bias input included, Y at VMID | at most 0.7 | 0.6498 | mW | tt | met | configured |
-| Output current noise at 10 kHz, estimated from .noise | at most 20 | 21.895 | pA/rtHz | ff_hot | missed (stretch) | configured |
-| Largest model error on DC load current over all 64 trim codes | at most 127 | 0.01697 | nA | tt | met | model against configured |
+| Output current noise at 10 kHz, estimated from .noise | at most 20 | 21.894 | pA/rtHz | ff_hot | missed (stretch) | configured |
+| Largest model error on DC load current over all 64 trim codes | at most 127 | 0.01935 | nA | tt | met | model against configured |
 | Failed checks of the self-checking trim bench around the model | at most 0 | 0 |  | tt | met | trim_sar RTL around the model |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | met | trim_sar RTL |
 | Router violations after the stock flow | at most 0 | 0 |  | tt | met | trim_sar routed by the stock flow |
@@ -288,15 +288,15 @@ Figures from `.ci/run on a clean clone of f202f42, with the locked limits compar
 | Largest over smallest X loop unity-gain frequency over Y = VMID and VMID +/- 0.4 V | at most 1.5 | 1.2362 |  | ff_hot | met | configured |
 | X loop gain magnitude at 50 kHz, Y = VMID, 10 pF on X | at least 40 | 42.998 |  | ss_cold | met | configured |
 | Drift and returned-load runs whose DAC pins did not carry the code found at 27 C | at most 0 | 0 |  | tt temp=27 vdd=1.8 sample 1 | met | configured |
-| Untrimmed DC load current repeated after the drift runs, less the first reading | at most 1 | 0.05 | nA | ff_hot temp=27 vdd=1.8 sample 1 | met | configured |
-| Largest model error on the DC current of the ZN pin over all 64 Z- codes, load centre returned to VMID | at most 127 | 0.052448 | nA | tt | met | model against configured |
-| Supply current of the DUT's vdd pin 30 to 50 us after enable falls, Y at VMID, ibias source on, floating load | at most 1000 | 3.4333 | nA | tt | met | configured |
-| Supply current with enable low as in powerdown_supply, at ss_cold | at most 3.4 | 1.1663 | nA | ss_cold | met | configured |
-| Supply current with enable low as in powerdown_supply, at ff_hot | at most 1240 | 451.65 | nA | ff_hot | met | configured |
-| Largest DC current of ZP or ZN with enable low, each pin held at VMID - 0.2 V and VMID + 0.2 V | at most 50 | 36.245 | nA | ff_hot | met | configured |
-| Resistance between ZP and ZN with enable low, a 0.4 V step on one held pin over the change of the other pin's current, the smaller of the two directions | at least 100 | 7933.2 | MOhm | tt | met | configured |
-| Time from enable rising to the last exit from the band \|V_X - V_Y\| < 5 mV, load current within 1 percent of final, load midpoint within 10 mV of VMID, floating 4 kOhm load, Y at VMID + 0.2 V | at most 50 | 3.5018 | us | ss_cold | met | configured |
-| Largest charge into ZP or ZN over 100 us after either enable edge, Randles load a side with its body returned to VMID, Y at VMID, trimmed X code | at most 1000 | 39.267 | pC | ss_cold | met | configured |
+| Untrimmed DC load current repeated after the drift runs, less the first reading | at most 1 | 0.052 | nA | ff_hot temp=27 vdd=1.8 sample 19 | met | configured |
+| Largest model error on the DC current of the ZN pin over all 64 Z- codes, load centre returned to VMID | at most 127 | 0.04515 | nA | tt | met | model against configured |
+| Supply current of the DUT's vdd pin 30 to 50 us after enable falls, Y at VMID, ibias source on, floating load | at most 1000 | 3.4287 | nA | tt | met | configured |
+| Supply current with enable low as in powerdown_supply, at ss_cold | at most 3.4 | 1.1617 | nA | ss_cold | met | configured |
+| Supply current with enable low as in powerdown_supply, at ff_hot | at most 1240 | 451.71 | nA | ff_hot | met | configured |
+| Largest DC current of ZP or ZN with enable low, each pin held at VMID - 0.2 V and VMID + 0.2 V | at most 50 | 36.249 | nA | ff_hot | met | configured |
+| Resistance between ZP and ZN with enable low, a 0.4 V step on one held pin over the change of the other pin's current, the smaller of the two directions | at least 100 | 7914.7 | MOhm | tt | met | configured |
+| Time from enable rising to the last exit from the band \|V_X - V_Y\| < 5 mV, load current within 1 percent of final, load midpoint within 10 mV of VMID, floating 4 kOhm load, Y at VMID + 0.2 V | at most 50 | 3.5017 | us | ss_cold | met | configured |
+| Largest charge into ZP or ZN over 100 us after either enable edge, Randles load a side with its body returned to VMID, Y at VMID, trimmed X code | at most 1000 | 42.518 | pC | ss_cold | met | configured |
 | Trimmed DC load current after a power-down cycle less that before, floating load, Y at VMID, X code found in the bench and held on the pins | at most 10 | 0 | nA | tt | met | configured |
 
 Parts of the specification still open:
@@ -306,7 +306,7 @@ Parts of the specification still open:
 | output_noise_stretch | missed stretch row after three recorded attempts, 21.9 pA/rtHz at ff_hot against 20, with 19.8 at tt and 19.1 at ss_cold (.ci/run at e16c193, and the same with all six leaves drawn at f202f42); it was 20.8 at ff_hot before the Z+ copy gate resistors of the balance work, which add about 0.7 to 1 pA/rtHz. Attempts: the follower's nmos mirror was lengthened to l=6 (30.1 to about 18 at tt), and two shorter mirrors were tried (design notes, output noise) |
 | balance_margin_aim | aim of the balance over 100 mismatch samples missed after recorded attempts (design notes, balance margin): mean + 3 sigma 0.932 percent at ss_cold against 0.85 (0.659 at tt, 0.645 at ff_hot), in-phase sigma 0.244 at tt and 0.352 at ss_cold against 0.2, 1 of 100 samples over the 1 percent limit at ss_cold (make balance-yield at 81d2a7b); the quadrature part (0.009 sigma) and the nominal (0.05 to 0.22 percent) meet it |
 | trim_drift_clamps | printed-only drift rose to 158 to 527 nA (.ci/run at e16c193), 149 to 565 nA with all six leaves drawn (.ci/run at f202f42), from 9.1 to 182 nA, because the X buffer's cascode-gate clamps conduct near standby and move the copies' V_DS with temperature (design notes, drift and the cascode clamps); a clamp that stays off at standby at every temperature is not built yet |
-| magic_drc_before_gds | finding of the leaf drawing for the machine's known traps, which this project does not edit: in a cell script, Magic's full-rule DRC (drc style drc(full)) run before `gds write` dropped the high-resistance poly marker (86/20) and the rpm implant from the written GDS, so the poly resistors extracted as generic poly and LVS failed; the cm_loop and trim_dac scripts switch to the full rules only after writing |
+| magic_drc_before_gds | finding of the leaf drawing for the machine's known traps, which this project does not edit: in a cell script, Magic's full-rule DRC (drc style drc(full)) run before `gds write` dropped the high-resistance poly marker (86/20) and the rpm implant from the written GDS, so the poly resistors extracted as generic poly and LVS failed; the shared write-out in layout/shapes.tcl runs the full rules only after writing |
 <!-- end of specification of giant_balance -->
 
 The balance row under mismatch holds 10 samples a corner. Over 100 samples a
@@ -321,7 +321,7 @@ above the 1 percent limit at ss_cold. The spread is set by the in-phase part
 ### Drawn cells
 
 <!-- specification of follower: written by doc/datasheet_results.py -->
-Figures from `.ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`.
+Figures from `.ci/run on a clean clone of d01d568, with the locked limits compared, 2026-12-25`.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
@@ -329,7 +329,7 @@ Figures from `.ci/run on a clean clone of f202f42, with the locked limits compar
 <!-- end of specification of follower -->
 
 <!-- specification of x_buffer: written by doc/datasheet_results.py -->
-Figures from `.ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`.
+Figures from `.ci/run on a clean clone of d01d568, with the locked limits compared, 2026-12-25`.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
@@ -337,15 +337,15 @@ Figures from `.ci/run on a clean clone of f202f42, with the locked limits compar
 <!-- end of specification of x_buffer -->
 
 <!-- specification of z_mirror: written by doc/datasheet_results.py -->
-Figures from `.ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`.
+Figures from `.ci/run on a clean clone of d01d568, with the locked limits compared, 2026-12-25`.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
-| \|I_ZN + I_F\| as a share of I_F at 100 kHz, 100 uA peak, where I_F is the net current of the two feed copies, ZN returned to VMID through 2 kOhm | at most 1 | 0.90194 | % | ff_hot | met | extracted |
+| \|I_ZN + I_F\| as a share of I_F at 100 kHz, 100 uA peak, where I_F is the net current of the two feed copies, ZN returned to VMID through 2 kOhm | at most 1 | 0.90182 | % | ff_hot | met | extracted |
 <!-- end of specification of z_mirror -->
 
 <!-- specification of bias: written by doc/datasheet_results.py -->
-Figures from `.ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`.
+Figures from `.ci/run on a clean clone of d01d568, with the locked limits compared, 2026-12-25`.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
@@ -353,7 +353,7 @@ Figures from `.ci/run on a clean clone of f202f42, with the locked limits compar
 <!-- end of specification of bias -->
 
 <!-- specification of cm_loop: written by doc/datasheet_results.py -->
-Figures from `.ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`.
+Figures from `.ci/run on a clean clone of d01d568, with the locked limits compared, 2026-12-25`.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
@@ -361,7 +361,7 @@ Figures from `.ci/run on a clean clone of f202f42, with the locked limits compar
 <!-- end of specification of cm_loop -->
 
 <!-- specification of trim_dac: written by doc/datasheet_results.py -->
-Figures from `.ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`.
+Figures from `.ci/run on a clean clone of d01d568, with the locked limits compared, 2026-12-25`.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
@@ -371,11 +371,11 @@ Figures from `.ci/run on a clean clone of f202f42, with the locked limits compar
 ### Whole drawn macro
 
 <!-- specification of macro: written by doc/datasheet_results.py -->
-Figures from `.ci/run on a clean clone of f202f42, with the locked limits compared, 2026-12-25`.
+Figures from `.ci/run on a clean clone of d01d568, with the locked limits compared, 2026-12-25`.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
-| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, 100 uA peak, load centre returned to VMID, on the whole extracted macro with every wire between its blocks | at most 1 | 0.21328 | % | ff_hot | met | extracted |
+| \|I_Z+ + I_Z-\| as a share of I_Z+ at 100 kHz, 100 uA peak, load centre returned to VMID, on the whole extracted macro with every wire between its blocks | at most 1 | 0.2129 | % | ff_hot | met | extracted |
 <!-- end of specification of macro -->
 
 ### Model records

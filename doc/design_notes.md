@@ -884,6 +884,64 @@ the height above the DACs. Stacking both DACs in the left column would save
 an estimated 12 percent of the area, with the Z- codes leaving by another
 edge, and is not done.
 
+### Common-mode margin over the input swing
+
+The stability bench first held Y at VMID for the common-mode runs. At Y =
+VMID + 0.4 V with no capacitance on the outputs the margin read 49.34 deg at
+ff_hot and 47.76 deg at ff, 1.98 V, -40 C with resistors and capacitors low,
+against 50 (stability bench at b2b5c7c, `signoff sim` at ff_hot and at the
+crossing ff_cold_res_low, six extracted leaves). The bench now runs the loop
+at Y = VMID and VMID +/- 0.4 V with 0 and 5 pF on each output, and the
+crossings run has ff_cold_res_low.
+
+Probes outside CI, at ff_cold_res_low with the loop broken at cm_drive and
+cm_gate, split the loop into its parts. The outputs' own impedance to a
+common-mode current and the sense network kept their phase within 1.5 deg up
+to 20 MHz over the three levels, and the amplifier within 0.6 deg at the
+crossover. The phase was lost between
+cm_gate and the current into ZN: 9 deg at 20 MHz and 2.8 deg at the 6.7 MHz
+crossover. The steering sink's cascode (w=20 l=1) took its gate from vbn,
+which also biases the nmos mirror's cascodes from a 1.25 uA diode. nsk follows
+cm_gate within 2 dB, and through the cascode's Cgs vbn followed at -11 dB. At Y
+= VMID + 0.4 V the nmos mirror carries the 125 uA peak with its reference near
+triode, so the same signal on vbn moved the mirror gate na 23 dB more than at
+VMID, and the mirror put a lagging current into ZN beside the sink's own.
+
+Each attempt below is the stability bench by `signoff sim` at each corner.
+Figures are the worst common-mode margin in degrees.
+
+| Circuit | tt | ss_cold | ff_hot | ff_cold_res_low |
+|---|---|---|---|---|
+| As drawn at b2b5c7c | 51.81 | | 49.34 | 47.76 |
+| Own 1.25 uA bias diode for the sink cascode, z_mirror as schematic | | | 51.8 | 51.05 |
+| Sink cascode w=10 l=0.5, drawn | 53.31 | 56.64 | 52.34 | 51.08 |
+| That cascode with 6 x 6 um sense bypass capacitors, drawn (d01d568) | 57.65 | 61.16 | 56.13 | 55.18 |
+
+- An own bias diode for the sink cascode removed the loss at Y = VMID + 0.4 V
+  but left the margin at VMID where it was, and needs a pmos unit more in the
+  full bias mirror row. It was not drawn.
+- The cascode at w=10 l=0.5 keeps its W/L with a quarter of the gate. It
+  also lifts the pole at nsk, which raised the margin at VMID. At ff_hot the
+  margin still falls by 2.0 deg from VMID to VMID + 0.4 V and by 1.5 deg to
+  VMID - 0.4 V. That rest was not traced.
+- The cm_loop schematic gives about 2.7 deg more than its extraction, whose
+  resistor array adds capacitance at the sense node. The bypass capacitors,
+  about 75 fF each at 6 x 6 um, lift the margin by about 4 deg at every level
+  and load ZP and ZN alike. They grow away from the array, because a MIM
+  capacitor keeps 1.34 um from other metal3 (capm.11) and the zp and zn
+  columns run beside the array.
+
+In the whole run (`.ci/run` on a clean clone of d01d568) cm_loop_pm reads
+56.13 deg at ff_hot and cm_loop_pm_randles 57.90 deg at tt, and every other row
+holds where it held. The listed misses were checked against that run: the
+output noise stays 21.89 pA/rtHz at ff_hot, the printed drift reads 140 to
+570 nA against 149 to 565 nA (`.ci/run` at f202f42), and the nominal balance
+0.214 percent worst at ff_hot, as before. The 10-sample balance rows gave
+other samples than at f202f42 (0.683 percent worst at ss_cold, against
+0.718), so the mismatch draw moved with the netlists and the two runs cannot
+be compared sample by sample. `make balance-yield` was not rerun. Neither
+change touches a device of the inverting path or the Z+ copies.
+
 ## Real-number model
 
 The model's DAC paths take their DC gain from a 4 uA test current injected into
