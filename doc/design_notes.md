@@ -757,9 +757,8 @@ end in dummies.
   ss_cold on the six extracted leaves (`.ci/run` at f202f42).
 - cm_loop_pm fell from 53.9 degrees with the cm_loop schematic (`.ci/run` at
   e16c193) to 52.4 on the six extracted leaves (`.ci/run` at f202f42), both
-  at tt, the worst corner. It meets 50 with little margin. Bypass capacitors
-  enlarged to 6 x 6 um gave 57.0 degrees at tt in a trial run on the drawn
-  cm_loop before f202f42, and are not drawn.
+  at tt, the worst corner, with Y held at VMID. The bypass capacitors are
+  now 6 x 6 um (Common-mode margin over the input swing).
 
 ### Trim DAC
 
