@@ -183,10 +183,11 @@ buffer account for most of the rise (design notes, drift and the cascode
 clamps).
 
 The balance over 100 mismatch samples a corner, with another seed, is in
-`doc/balance_yield.md` (`make balance-yield at 81d2a7b`). The aim of a mean
-plus three sigma of at most 0.85 percent is met at tt (0.659) and ff_hot
-(0.645) and missed at ss_cold (0.932), where 1 sample of 100 reads over 1
-percent.
+`doc/balance_yield.md` (`make balance-yield at 81d2a7b`, before cm_loop, bias
+and the redesigned trim_dac were drawn). The aim of a mean plus three sigma of
+at most 0.85 percent was met there at tt (0.659) and ff_hot (0.645) and missed
+at ss_cold (0.932), where 1 sample of 100 read over 1 percent. These figures
+have not been repeated on the present netlists.
 
 Each drawn cell has a configuration of its own, whose block bench runs on the
 extracted cell alone at the same three corners.

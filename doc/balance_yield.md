@@ -1,6 +1,6 @@
 # Balance yield
 
-The transfer bench ran on 100 mismatch samples at each corner in `make balance-yield at 81d2a7b, seed 2027, 2026-12-25`, with a seed other than that of the sign-off run, on the extracted follower, x_buffer, z_mirror (capacitance only), with the other cells as schematics. The balance is |I_ZP + I_ZN| at 100 kHz in percent of I_ZP, on the load with its centre returned to VMID. Its parts in phase and in quadrature with I_ZP come from the same sine and cosine integrals. Figures are recorded whether they meet the aim or not.
+The transfer bench ran on 100 mismatch samples at each corner in `make balance-yield at 81d2a7b, seed 2027, 2026-12-25`, with a seed other than that of the sign-off run, on the extracted follower, x_buffer, z_mirror (capacitance only), with the other cells as schematics, before cm_loop, bias and the redesigned trim_dac were drawn. These figures have not been repeated on the present netlists. The balance is |I_ZP + I_ZN| at 100 kHz in percent of I_ZP, on the load with its centre returned to VMID. Its parts in phase and in quadrature with I_ZP come from the same sine and cosine integrals. Figures are recorded whether they meet the aim or not.
 
 The aim is a mean plus three sigma of at most 0.85 percent at every corner, with a sigma of at most 0.2 percent on each part. The specification's limit is 1 percent on every part made.
 

@@ -311,10 +311,11 @@ Parts of the specification still open:
 
 The balance row under mismatch holds 10 samples a corner. Over 100 samples a
 corner with another seed (Balance yield document, `make balance-yield at
-81d2a7b`, on the drawn cells extracted), the mean plus three sigma of the
-balance is 0.659 percent at tt, 0.932 at ss_cold and 0.645 at ff_hot, and 1
-sample of 100 at ss_cold reads 1.068 percent. Expect about 1 percent of parts
-above the 1 percent limit at ss_cold. The spread is set by the in-phase part
+81d2a7b`, before cm_loop, bias and the redesigned trim_dac were drawn), the
+mean plus three sigma of the balance is 0.659 percent at tt, 0.932 at ss_cold
+and 0.645 at ff_hot, and 1 sample of 100 at ss_cold reads 1.068 percent. These
+figures have not been repeated on the present netlists. Some ss_cold parts
+exceed the 1 percent limit. In that run the spread is set by the in-phase part
 (0.35 percent sigma at ss_cold), because the part in quadrature has a sigma of
 0.01 percent.
 
