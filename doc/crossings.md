@@ -4,8 +4,9 @@ The short benches are run once, outside CI, where the specification's ranges
 cross: slow transistors cold at 1.62 V with resistors low (the largest current
 in the least headroom), fast transistors hot at 1.62 V, fast or slow
 transistors hot with resistors high (the smallest current), and fast
-transistors cold at 1.98 V with resistors low (the fastest common-mode loop). The limits are the
-specification's. `make crossings` reruns them and rewrites the table. The trim
+transistors cold at 1.98 V with resistors low (the fastest common-mode loop).
+The limits are the specification's. `make crossings` reruns them and rewrites
+the table. The trim
 bench runs on 5 mismatch samples at each crossing, at the production trim
 condition of 27 C and 1.8 V. The distortion, Randles, quiescent and noise
 benches are not run at the crossings. The powerdown bench runs at each

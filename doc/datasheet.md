@@ -303,9 +303,9 @@ Parts of the specification still open:
 
 | Item | State |
 |---|---|
-| output_noise_stretch | missed stretch row after three recorded attempts, 21.9 pA/rtHz at ff_hot against 20, with 19.8 at tt and 19.1 at ss_cold (.ci/run at e16c193, and the same with all six leaves drawn at f202f42); it was 20.8 at ff_hot before the Z+ copy gate resistors of the balance work, which add about 0.7 to 1 pA/rtHz. Attempts: the follower's nmos mirror was lengthened to l=6 (30.1 to about 18 at tt), and two shorter mirrors were tried (design notes, output noise) |
+| output_noise_stretch | missed stretch row after three recorded attempts, 21.9 pA/rtHz at ff_hot against 20, with 19.8 at tt and 19.1 at ss_cold (.ci/run at e16c193, and the same with all six leaves drawn at f202f42 and at d01d568); it was 20.8 at ff_hot before the Z+ copy gate resistors of the balance work, which add about 0.7 to 1 pA/rtHz. Attempts: the follower's nmos mirror was lengthened to l=6 (30.1 to about 18 at tt), and two shorter mirrors were tried (design notes, output noise) |
 | balance_margin_aim | aim of the balance over 100 mismatch samples missed after recorded attempts (design notes, balance margin): mean + 3 sigma 0.932 percent at ss_cold against 0.85 (0.659 at tt, 0.645 at ff_hot), in-phase sigma 0.244 at tt and 0.352 at ss_cold against 0.2, 1 of 100 samples over the 1 percent limit at ss_cold (make balance-yield at 81d2a7b); the quadrature part (0.009 sigma) and the nominal (0.05 to 0.22 percent) meet it |
-| trim_drift_clamps | printed-only drift rose to 158 to 527 nA (.ci/run at e16c193), 149 to 565 nA with all six leaves drawn (.ci/run at f202f42), from 9.1 to 182 nA, because the X buffer's cascode-gate clamps conduct near standby and move the copies' V_DS with temperature (design notes, drift and the cascode clamps); a clamp that stays off at standby at every temperature is not built yet |
+| trim_drift_clamps | printed-only drift rose to 158 to 527 nA (.ci/run at e16c193), 149 to 565 nA with all six leaves drawn (.ci/run at f202f42), 140 to 570 nA after the common-mode margin fix (.ci/run at d01d568), from 9.1 to 182 nA, because the X buffer's cascode-gate clamps conduct near standby and move the copies' V_DS with temperature (design notes, drift and the cascode clamps); a clamp that stays off at standby at every temperature is not built yet |
 | magic_drc_before_gds | finding of the leaf drawing for the machine's known traps, which this project does not edit: in a cell script, Magic's full-rule DRC (drc style drc(full)) run before `gds write` dropped the high-resistance poly marker (86/20) and the rpm implant from the written GDS, so the poly resistors extracted as generic poly and LVS failed; the shared write-out in layout/shapes.tcl runs the full rules only after writing |
 <!-- end of specification of giant_balance -->
 

@@ -786,7 +786,10 @@ took 19 min 3 s on 8 cores, against 15 min 14 s and 82 minutes of user time
 with three leaves drawn (at e16c193). A second run at 575c8ba gave the same
 figures in 24 min 54 s and 121 minutes of user time, and a run at 3a5f243 in
 21 min 32 s and 119 minutes, within the budget of 30 minutes and 150
-core-minutes but with less room than before.
+core-minutes but with less room than before. The run at d01d568 took 27 min
+25 s and 137 minutes, with the trim decks at 72.9 s each, and two trim
+samples run side by side on its netlists and on those of dd3b37e took 85 s
+and 89 s, so that spread is the machine's.
 
 The dummy gates keep the live edge units' poly pattern and well distance. What
 they give up is the dummy diffusion beside the edge units, whose stress effect
@@ -893,11 +896,11 @@ crossing ff_cold_res_low, six extracted leaves). The bench now runs the loop
 at Y = VMID and VMID +/- 0.4 V with 0 and 5 pF on each output, and the
 crossings run has ff_cold_res_low.
 
-Probes outside CI, at ff_cold_res_low with the loop broken at cm_drive and
-cm_gate, split the loop into its parts. The outputs' own impedance to a
-common-mode current and the sense network kept their phase within 1.5 deg up
-to 20 MHz over the three levels, and the amplifier within 0.6 deg at the
-crossover. The phase was lost between
+Probes outside CI, at ff_cold_res_low on the six extracted leaves of b2b5c7c
+with the loop broken at cm_drive and cm_gate, split the loop into its parts.
+The outputs' own impedance to a common-mode current and the sense network kept
+their phase within 1.5 deg up to 20 MHz over the three levels, and the
+amplifier within 0.6 deg at the crossover. The phase was lost between
 cm_gate and the current into ZN: 9 deg at 20 MHz and 2.8 deg at the 6.7 MHz
 crossover. The steering sink's cascode (w=20 l=1) took its gate from vbn,
 which also biases the nmos mirror's cascodes from a 1.25 uA diode. nsk follows
@@ -906,13 +909,16 @@ cm_gate within 2 dB, and through the cascode's Cgs vbn followed at -11 dB. At Y
 triode, so the same signal on vbn moved the mirror gate na 23 dB more than at
 VMID, and the mirror put a lagging current into ZN beside the sink's own.
 
-Each attempt below is the stability bench by `signoff sim` at each corner.
-Figures are the worst common-mode margin in degrees.
+Each attempt below is the stability bench by `signoff sim` at each corner, on
+the six extracted leaves unless a cell is named as schematic. The two middle
+rows ran on working trees between b2b5c7c and d01d568 that were not committed.
+Figures are the worst common-mode margin in degrees, and a dash marks a corner
+not run.
 
 | Circuit | tt | ss_cold | ff_hot | ff_cold_res_low |
 |---|---|---|---|---|
-| As drawn at b2b5c7c | 51.81 | | 49.34 | 47.76 |
-| Own 1.25 uA bias diode for the sink cascode, z_mirror as schematic | | | 51.8 | 51.05 |
+| As drawn at b2b5c7c | 51.81 | - | 49.34 | 47.76 |
+| Own 1.25 uA bias diode for the sink cascode, z_mirror as schematic | - | - | 51.8 | 51.05 |
 | Sink cascode w=10 l=0.5, drawn | 53.31 | 56.64 | 52.34 | 51.08 |
 | That cascode with 6 x 6 um sense bypass capacitors, drawn (d01d568) | 57.65 | 61.16 | 56.13 | 55.18 |
 
@@ -924,7 +930,8 @@ Figures are the worst common-mode margin in degrees.
   margin still falls by 2.0 deg from VMID to VMID + 0.4 V and by 1.5 deg to
   VMID - 0.4 V. That rest was not traced.
 - The cm_loop schematic gives about 2.7 deg more than its extraction, whose
-  resistor array adds capacitance at the sense node. The bypass capacitors,
+  resistor array adds capacitance at the sense node (ff_cold_res_low, with
+  the z_mirror schematic of the second row). The bypass capacitors,
   about 75 fF each at 6 x 6 um, lift the margin by about 4 deg at every level
   and load ZP and ZN alike. They grow away from the array, because a MIM
   capacitor keeps 1.34 um from other metal3 (capm.11) and the zp and zn
